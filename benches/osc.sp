@@ -1,0 +1,6 @@
+CEDRO oscillator, integrator running and then held
+.include circuits/cedro_integrator.sp
+.include circuits/cedro_core.sp
+.include circuits/cedro.sp
+.include benches/osc_stimulus.inc
+.end

@@ -1,0 +1,11 @@
+CEDRO oscillator around the timing core, integrator running and then held
+.include circuits/cedro_bias.sp
+.include circuits/cedro_vref.sp
+.include circuits/cedro_threshold.sp
+.include circuits/cedro_window.sp
+.include circuits/cedro_ota.sp
+.include circuits/cedro_integrator.sp
+.include circuits/cedro_logic.sp
+.include circuits/cedro.sp
+.include benches/osc_stimulus.inc
+.end

@@ -1,0 +1,27 @@
+* SUPPLY AND TEST PINS
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vhold hold_source 0 pwl(0 0 5.2u 0 5.2002u {vdd})
+rhold hold_source hold 1k
+x1 vdd 0 clk hold 0 cedro
+
+* CLOCK LOAD
+xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
+cload clk 0 50f
+
+* RESISTOR COPY
+* A copy of the ramp block with its timing node held at 0.4 vdd gives the
+* charging resistance of this corner for the period equation.
+vcopy copy_supply 0 {vdd}
+vforce copy_node 0 {0.4*vdd}
+xcopy copy_supply 0 0 0 copy_node copy_other cedro_ramp
+
+.control
+save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+* Looser truncation control or a longer step let ngspice step across latch
+* transitions and lose toggles.
+option trtol=1
+tran 50p 9.2u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+.endc

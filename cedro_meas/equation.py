@@ -1,0 +1,40 @@
+import math
+
+import numpy as np
+
+from cedro_meas.waveform import MeasurementError
+
+
+def ramp_time_constant(time, voltage, supply, low, high):
+    """R Ct of one charging ramp, from a fit of log(supply - v) between two levels."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    window = (voltage > low) & (voltage < high)
+    if np.count_nonzero(window) < 5:
+        raise MeasurementError("too few ramp points between the fit levels")
+    slope, _ = np.polyfit(time[window], np.log(supply - voltage[window]), 1)
+    if slope >= 0:
+        raise MeasurementError("the ramp does not rise toward the supply")
+    return -1.0 / slope
+
+
+def charge_capacitance(time, voltage, supply, resistance):
+    """Ct of one ramp: the charge that R delivered, over the voltage it moved the node."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if len(time) < 5:
+        raise MeasurementError("too few ramp points")
+    swing = voltage[-1] - voltage[0]
+    if swing <= 0:
+        raise MeasurementError("the ramp does not rise")
+    charge = np.trapezoid((supply - voltage) / resistance, time)
+    return charge / swing
+
+
+def equation_period(resistance_capacitance, ratio=0.4, delay=0.0):
+    """2 R Ct ln(1/(1 - a)), plus one comparator delay for each half period."""
+    return 2.0 * resistance_capacitance * math.log(1.0 / (1.0 - ratio)) + 2.0 * delay
+
+
+def equation_error_pct(measured, expected):
+    return 100.0 * (measured - expected) / expected

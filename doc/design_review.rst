@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below has
+the case that failed, its severity, the fix that is in the circuit, and the
+bench or run that now covers it. Figures are from the schematic at tt unless
+a row says otherwise, and the runs that made them are named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cs tracked capa against vss and was then flipped onto vref and sum, so
+       a late sample raised vint and the loop ran to a rail near 5.1 MHz.
+     - fatal
+     - Cs keeps its bottom plate on vss and only its top plate moves from
+       the timing capacitor to sum (``cedro_sampler``). A late sample lowers
+       vint by (Cs/Ci)(v_final - vref).
+     - osc bench, figures vint_v and equation_error_pct, and the plot
+       ``doc/osc_tt.png`` from ``make sim`` (vint settles, then holds at vref
+       from 5.2 us). ief bench, residual_pct.
+   * - R2
+     - An edge-triggered toggle has dead states: cmp1 held high with the
+       active capacitor above vth after power-up, and cmp1 never tripping.
+     - fatal
+     - Watchdog timer in ``cedro_logic``, restarted by every toggle, about
+       220 ns at tt. It also clears itself after firing, so a fire lost during
+       the supply ramp is repeated (see ``doc/failures.rst``).
+     - startup bench at every corner. recover bench (vint started at each
+       rail) and dead bench (capa at vdd, cmp1 high) at every corner, as rows
+       recover_vint and recover_dead of ``signoff/cedro.toml``. The 1 ms
+       whole-oscillator ramp is not run yet and is listed in
+       ``signoff/pending``.
+   * - R3
+     - pfet_01v8 input pairs have no headroom at slow_cold.
+     - fatal
+     - pfet_01v8_lvt pairs in cmp1, cmp2 and the OTA.
+     - ota and osc benches at slow_cold. The crossings are not run yet.
+   * - R4
+     - A reference capacitor loaded vref through the divider.
+     - serious
+     - Cr removed. vref drives only the OTA's gate and vlow only cmp2's.
+     - osc bench, equation_error_pct and held_equation_error_pct side by side.
+   * - R5
+     - OTA offset moves v_final one for one.
+     - serious
+     - The OTA input pair and first-stage mirror are chopped at the A/B rate.
+       Its chopped residue had a sigma of 0.007 mV over 8 seeds in the ota
+       block bench.
+     - supply bench with 8 mismatch seeds (row supply_shift_mismatch).
+   * - R6
+     - Cs of 10 fF made one switch's charge injection a 0.36% supply shift.
+     - serious
+     - Cs is 99 fF and counted in Ct, Ci is about 200 fF, the transfer
+       switch is complementary and the track switch is an NMOS with a dummy.
+     - supply bench. The osc bench prints the Ct it measures (ct_ff).
+   * - R7
+     - cmp1's input node dumped its charge onto each new ramp.
+     - serious
+     - rsta closes at least 300 ps after the toggle, and the multiplexer
+       leaves capa at least 1 ns after that (logic block bench: 0.47 to
+       1.16 ns and 1.44 to 3.04 ns over corners and supply).
+     - osc bench, equation_error_pct.
+   * - R8
+     - The correction range did not fit at 1.62 V.
+     - serious
+     - beta = 0.4 with a 2 uA threshold network and Cs/Ci = 0.5.
+     - ota bench at vint of 0.3 V and 1.3 V at every corner, ief bench at
+       every corner.
+   * - R9
+     - The corner window missed the passive crossings.
+     - serious
+     - The freq_corners row is 5.6 to 11.6 MHz.
+     - freq_corners row. The crossings runs (``make crossings``) do not
+       exist yet and are listed in ``signoff/pending``.
+   * - R10
+     - The mismatch rows did not name their corner.
+     - minor
+     - corners = ["tt"] with a reason on both rows.
+     - The rows themselves.
+   * - R11
+     - A skewed inverter closed the transfer window 3 ns before the trip.
+     - minor
+     - cmp2 against vlow = 0.2 vdd closes the window.
+     - osc bench at every corner. The 5 ns rule is not yet printed as a
+       figure, and the crossings are not run.
+   * - R12
+     - The held shift was too small at fast_hot.
+     - minor
+     - At least 1.7 mV at vth for the 5 mV step.
+     - ief bench prints held_shift_ps at every corner.
+   * - R13
+     - Two ramp ends a period moving 30 ps each gave 0.061% at fast_hot.
+     - minor
+     - The sampling and ramp-start edges come through matched paths. The
+       logic block bench gave skews of -6 to +4 ps that move at most 3 ps
+       between 1.62 and 1.98 V.
+     - supply bench at fast_hot.
+   * - S1
+     - With vint near 0 after power-up, ramps end after about 39 ns and cmp2
+       may miss a 12 ns pulse, leaving the transfer window open. The clock
+       then locks near 13 MHz and startup_settle can still pass against the
+       run's own settled period.
+     - fatal
+     - Every toggle ends an open transfer (xa needs NOT Q, xb needs Q), and
+       the track switch closes again once the transfer switch is open. cmp2
+       catches a 12.6 ns crossing at every corner in its block bench.
+     - recover bench with vint at 0 and at vdd, judged against the period
+       equation 2 R Ct ln(1/(1 - a)) rather than the run's last period.

@@ -1,0 +1,198 @@
+import math
+
+import numpy as np
+import pytest
+
+from cedro_meas import (
+    MeasurementError, accumulated_jitter, charge_capacitance, crossings, duty, equation_error_pct, equation_period,
+    frequency, jitter_slope, period_jitter, periods, ramp_time_constant, read_wrdata, worst,
+)
+
+PERIOD = 125e-9
+JITTER = 20e-12
+HIGH = 0.3
+
+
+def synthetic_clock(count=400, period=PERIOD, jitter=JITTER, high=HIGH, seed=7, step=20e-12):
+    """A square clock with white period jitter and 100 ps edges, sampled on a fixed grid."""
+    generator = np.random.default_rng(seed)
+    rising = np.cumsum(period + jitter * generator.standard_normal(count)) + 50e-9
+    falling = rising + high * period
+    edge = 100e-12
+    corners = np.sort(np.concatenate([rising - edge / 2, rising + edge / 2, falling - edge / 2, falling + edge / 2]))
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], count)
+    time = np.arange(0.0, rising[-1] + period, step)
+    return time, np.interp(time, corners, levels), rising, falling
+
+
+def write_wrdata(path, columns, names):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# EDGES AND PERIODS
+
+def test_period_and_frequency_of_a_known_clock():
+    time, clock, rising, _ = synthetic_clock()
+    edges = crossings(time, clock, 0.9, "rise")
+    assert len(edges) == len(rising)
+    assert np.max(np.abs(edges - rising)) < 1e-12
+    assert np.mean(periods(edges)) == pytest.approx(PERIOD, rel=1e-3)
+    assert frequency(edges) == pytest.approx(1 / PERIOD, rel=1e-3)
+
+
+def test_duty_tells_rising_from_falling():
+    time, clock, _, _ = synthetic_clock()
+    rising = crossings(time, clock, 0.9, "rise")
+    falling = crossings(time, clock, 0.9, "fall")
+    assert duty(rising, falling) == pytest.approx(HIGH, abs=0.005)
+    assert duty(falling, rising) == pytest.approx(1 - HIGH, abs=0.005)
+
+
+def test_crossings_have_the_right_sign_of_interpolation():
+    time = np.array([0.0, 1.0, 2.0])
+    assert crossings(time, [0.0, 1.0, 2.0], 0.25, "rise")[0] == pytest.approx(0.25)
+    assert crossings(time, [2.0, 1.0, 0.0], 0.25, "fall")[0] == pytest.approx(1.75)
+    assert len(crossings(time, [0.0, 1.0, 2.0], 0.25, "fall")) == 0
+
+
+def test_periods_need_enough_edges():
+    with pytest.raises(MeasurementError):
+        periods([1e-9])
+    with pytest.raises(MeasurementError):
+        periods(np.arange(5) * PERIOD, count=10)
+
+
+# JITTER
+
+def test_period_jitter_of_a_known_clock():
+    time, clock, _, _ = synthetic_clock(count=600)
+    edges = crossings(time, clock, 0.9, "rise")
+    assert period_jitter(edges) == pytest.approx(JITTER, rel=0.1)
+
+
+def test_accumulated_jitter_grows_as_square_root():
+    generator = np.random.default_rng(11)
+    edges = np.cumsum(PERIOD + JITTER * generator.standard_normal(20000))
+    spans = [1, 4, 16, 64, 256]
+    sigmas = accumulated_jitter(edges, spans)
+    assert sigmas[0] == pytest.approx(JITTER, rel=0.1)
+    assert jitter_slope(spans, sigmas) == pytest.approx(0.5, abs=0.06)
+
+
+def test_jitter_slope_of_a_drifting_clock_is_near_one():
+    generator = np.random.default_rng(12)
+    drift = np.cumsum(JITTER * 0.05 * generator.standard_normal(20000))
+    edges = np.cumsum(PERIOD + drift)
+    spans = [1, 4, 16, 64, 256]
+    assert jitter_slope(spans, accumulated_jitter(edges, spans)) > 0.8
+
+
+# WORST CASE
+
+@pytest.mark.parametrize("values", [[8.1, 7.65, 8.3], [8.3, 7.65, 8.1]])
+def test_worst_against_a_window_in_both_orders(values):
+    assert worst(values, minimum=7.6, maximum=8.4) == 7.65
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.2, 0.05], [0.05, -0.2, 0.1]])
+def test_worst_of_a_symmetric_window(values):
+    assert worst(values, minimum=-0.25, maximum=0.25) == -0.2
+
+
+@pytest.mark.parametrize("values", [[62.0, 71.5, 65.0], [71.5, 65.0, 62.0]])
+def test_worst_against_a_minimum_in_both_orders(values):
+    assert worst(values, minimum=60) == 62.0
+
+
+@pytest.mark.parametrize("values", [[1.2, 4.8, 3.0], [4.8, 3.0, 1.2]])
+def test_worst_against_a_maximum_in_both_orders(values):
+    assert worst(values, maximum=5) == 4.8
+
+
+def test_worst_refuses_no_values_and_nan():
+    with pytest.raises(MeasurementError):
+        worst([], maximum=1)
+    with pytest.raises(MeasurementError):
+        worst([1.0, math.nan], maximum=2)
+
+
+# PERIOD EQUATION
+
+def test_time_constant_of_a_known_ramp():
+    tau = 122e-9
+    time = np.linspace(0, 80e-9, 801)
+    voltage = 1.8 * (1 - np.exp(-time / tau))
+    assert ramp_time_constant(time, voltage, 1.8, 0.1, 0.6) == pytest.approx(tau, rel=1e-4)
+
+
+def test_charge_capacitance_of_a_known_ramp():
+    resistance, capacitance = 120e3, 1.02e-12
+    tau = resistance * capacitance
+    time = np.linspace(0, tau * math.log(1 / 0.6), 2001)
+    voltage = 1.8 * (1 - np.exp(-time / tau))
+    assert charge_capacitance(time, voltage, 1.8, resistance) == pytest.approx(capacitance, rel=1e-5)
+    assert charge_capacitance(time, voltage, 1.8, 2 * resistance) == pytest.approx(capacitance / 2, rel=1e-5)
+
+
+def test_charge_capacitance_refuses_a_falling_ramp():
+    with pytest.raises(MeasurementError):
+        charge_capacitance(np.arange(10.0), np.linspace(1, 0, 10), 1.8, 1e3)
+
+
+def test_equation_period_and_error_sign():
+    expected = equation_period(122e-9)
+    assert expected == pytest.approx(2 * 122e-9 * math.log(1 / 0.6))
+    assert equation_period(122e-9, delay=4e-9) == pytest.approx(expected + 8e-9)
+    assert equation_error_pct(1.01 * expected, expected) == pytest.approx(1.0)
+    assert equation_error_pct(0.99 * expected, expected) == pytest.approx(-1.0)
+
+
+# FILES
+
+def test_wrdata_round_trip(tmp_path):
+    time, clock, rising, _ = synthetic_clock(count=20)
+    path = tmp_path / "clock.data"
+    write_wrdata(path, [time, clock], ["time", "v(clk)"])
+    signals = read_wrdata(path, ["v(clk)"], stop=time[-1])
+    edges = crossings(signals["time"], signals["v(clk)"], 0.9)
+    assert np.max(np.abs(edges - rising)) < 1e-12
+
+
+def test_truncated_waveform_fails(tmp_path):
+    time, clock, _, _ = synthetic_clock(count=20)
+    path = tmp_path / "clock.data"
+    write_wrdata(path, [time[: len(time) // 2], clock[: len(time) // 2]], ["time", "v(clk)"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["v(clk)"], stop=time[-1])
+
+
+def test_cut_last_line_fails(tmp_path):
+    time, clock, _, _ = synthetic_clock(count=5)
+    path = tmp_path / "clock.data"
+    write_wrdata(path, [time, clock], ["time", "v(clk)"])
+    text = path.read_text()
+    path.write_text(text[: text.rindex(" ")])
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["v(clk)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.data")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "clock.data"
+    path.write_text("time v(clk)\n0 0\n1e-9 zero\n2e-9 1.8\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path)
+
+
+def test_missing_signal_fails(tmp_path):
+    path = tmp_path / "clock.data"
+    write_wrdata(path, [[0, 1e-9, 2e-9], [0, 1, 0]], ["time", "v(clk)"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["v(capa)"])

@@ -32,10 +32,11 @@ a row says otherwise, and the runs that made them are named in the table.
      - Watchdog timer in ``cedro_logic``, restarted by every toggle, about
        220 ns at tt. It also clears itself after firing, so a fire lost during
        the supply ramp is repeated (see ``doc/failures.rst``).
-     - startup bench at every corner. recover bench (vint started at each
-       rail) and dead bench (capa at vdd, cmp1 high) at every corner, as rows
-       recover_vint and recover_dead of ``signoff/cedro.toml``. The 1 ms
-       whole-oscillator ramp is not run yet and is listed in
+     - startup bench at every corner. recover bench at tt with vint started
+       at 0 and at vdd, and from capa at vdd with cmp1 high, as rows
+       recover_vint and recover_dead of ``signoff/cedro.toml``
+       (``signoff sim signoff/cedro.toml recover --corner tt``). RECOVER_FIGURES
+       The 1 ms whole-oscillator ramp is not run yet and is listed in
        ``signoff/pending``.
    * - R3
      - pfet_01v8 input pairs have no headroom at slow_cold.
@@ -64,8 +65,11 @@ a row says otherwise, and the runs that made them are named in the table.
      - cmp1's input node dumped its charge onto each new ramp.
      - serious
      - rsta closes at least 300 ps after the toggle, and the multiplexer
-       leaves capa at least 1 ns after that (logic block bench: 0.47 to
-       1.16 ns and 1.44 to 3.04 ns over corners and supply).
+       leaves capa at least 1 ns after that. The logic block bench gave
+       625 ps and 1.97 ns at tt with the final flip-flop (``make blocks``),
+       and 0.47 to 1.16 ns and 1.44 to 3.04 ns over the three corners at
+       1.62 and 1.98 V with the earlier flip-flop, whose output paths are
+       unchanged.
      - osc bench, equation_error_pct.
    * - R8
      - The correction range did not fit at 1.62 V.
@@ -99,8 +103,9 @@ a row says otherwise, and the runs that made them are named in the table.
      - Two ramp ends a period moving 30 ps each gave 0.061% at fast_hot.
      - minor
      - The sampling and ramp-start edges come through matched paths. The
-       logic block bench gave skews of -6 to +4 ps that move at most 3 ps
-       between 1.62 and 1.98 V.
+       logic block bench gave skews of 0 and -2 ps at tt with the final
+       flip-flop, and -6 to +4 ps, moving at most 3 ps between 1.62 and
+       1.98 V, over the corners with the earlier one.
      - supply bench at fast_hot.
    * - S1
      - With vint near 0 after power-up, ramps end after about 39 ns and cmp2

@@ -75,3 +75,14 @@ With long NMOS loads the cmp2 input pair stopped steering at ff and 85 C.
 
 Fix: short, wide loads, and a second stage so that no inverter sits on the
 first stage's slow output.
+
+Bench runs over the 30-minute run limit
+---------------------------------------
+
+In the first whole sign-off run the ief runs at tt and slow_cold were ended
+by signoff's default limit of 30 minutes for one run. They need about 27 CPU
+minutes alone and took longer while other runs shared the cores, so they left
+no waveform.
+
+Fix: the oscillator benches set ``minutes = 90``. The real fix is a cheaper
+oscillator run (see the CPU note in the README).

@@ -48,7 +48,37 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, and none is
+from a model or an extracted layout yet. Unless a row says otherwise they come
+from one `signoff run signoff/cedro.toml` of these sources on 8 cores, made
+before the recovery rows were limited to tt and stopped once the osc, supply
+and noise benches had finished. The CI run of `make test` prints the complete
+table (`build/signoff/cedro/spec/table.md`).
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 7.932 MHz | 6.375 MHz | 9.993 MHz | met |
+| Supply current (current_typical) | at most 400 uA | 152.5 uA | 116.8 uA | 216.3 uA | met |
+| Period against 2 R Ct ln(1/(1-a)), running | stretch | +0.67% | +1.22% | +0.31% | printed |
+| The same, held, plus twice the loop delay | stretch | +1.71% | +1.52% | +1.91% | printed |
+| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.56%, +0.45% | -0.37%, +0.35% | -0.97%, +0.68% | missed |
+| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.63% to -0.45%, +0.41% to +0.53% | | | missed |
+| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.906 to 7.937 MHz | | | met |
+| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -122.6 dBc/Hz | | | met |
+| Timing core in the oscillator (freq_extracted, schematic item) | 7.6 to 8.4 MHz | 7.932 MHz | | | schematic met, no layout yet |
+
+The following come from single-bench runs (`signoff sim signoff/cedro.toml BENCH --corner C`):
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| OTA DC gain in its loop (ota_gain) | at least 60 dB | 68.9 dB | 68.7 dB | 64.7 dB | ota bench |
+| OTA phase margin (ota_phase_margin) | at least 50 deg | 67.4 deg | 68.7 deg | 63.0 deg | ota bench |
+| Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | bias bench |
+| Residual after 30 cycles (ief_residual) | at most 10% | 0.24% | | | ief bench, an earlier phase logic |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | | 0 us | | startup bench in the run above |
+
+The ief, startup and recovery rows at the other corners are measured by the
+CI run only.
 
 ## Use
 

@@ -86,3 +86,12 @@ no waveform.
 
 Fix: the oscillator benches set ``minutes = 90``. The real fix is a cheaper
 oscillator run (see the CPU note in the README).
+
+ief bench schedule too short at slow_cold
+-----------------------------------------
+
+The ief bench applies its step at 5 us and holds the integrator at 11 us. At
+slow_cold the period is 157 ns, so 30 cycles and the 8 measured periods end
+after 11 us and the post script refuses the run. The row is not measured
+there and stands in ``signoff/pending``. The fix is to place the hold and the
+second step a counted number of periods after the first step.

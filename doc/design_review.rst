@@ -37,7 +37,8 @@ a row says otherwise, and the runs that made them are named in the table.
        recover_vint and recover_dead of ``signoff/cedro.toml``
        (``signoff sim signoff/cedro.toml recover --corner tt``). One such
        run with vint at vdd, before the final step settings, settled in
-       1.2 us. The CI run measures all three cases.
+       1.2 us. In the clean-clone CI run they settled in 0.79 us (vint at 0),
+       1.57 us (vint at vdd) and 0.81 us (dead state).
        The 1 ms whole-oscillator ramp is not run yet and is listed in
        ``signoff/pending``.
    * - R3

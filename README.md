@@ -74,13 +74,13 @@ The following come from single-bench runs (`signoff sim signoff/cedro.toml BENCH
 | OTA DC gain in its loop (ota_gain) | at least 60 dB | 68.9 dB | 68.7 dB | 64.7 dB | ota bench |
 | OTA phase margin (ota_phase_margin) | at least 50 deg | 67.4 deg | 68.7 deg | 63.0 deg | ota bench |
 | Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | bias bench |
-| Residual after 30 cycles (ief_residual) | at most 10% | 0.25% | not measured, the bench holds too early | | ief bench in the clean-clone CI run |
-| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | | startup bench in the clean-clone CI run |
+| Residual after 30 cycles (ief_residual) | at most 10% | 0.25% | not measured, the bench holds too early | 0.28% | ief bench in the clean-clone CI run |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | startup bench in the clean-clone CI run |
 | Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.79 us, 1.57 us | | | recover bench in the clean-clone CI run |
 | Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.81 us | | | recover bench in the clean-clone CI run |
 
-The ief, startup and recovery rows at the other corners are measured by the
-CI run only.
+The recovery rows run at tt only. The ief row is not measured at slow_cold (see
+`signoff/pending`).
 
 ## Use
 

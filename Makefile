@@ -26,7 +26,7 @@ signoff:
 	  cat $$log; echo; \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "$$config: $$verdict"; status=1 ;; \
 	  esac; \
 	done; \

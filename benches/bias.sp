@@ -16,6 +16,7 @@ vsense out 0 0.6
 .save v(vdd) i(vsense)
 
 .control
+set num_threads=1
 run
 meas tran t162 when v(vdd)=1.62 cross=1
 let iload = i(vsense)

@@ -20,6 +20,7 @@ vint vint 0 dc {0.35*vdd} ac 1
 xthreshold vdd 0 vint 0 vth cedro_threshold
 
 .control
+set num_threads=1
 op
 let supply_level = v(vdd)
 set supply = "$&supply_level"

@@ -16,11 +16,12 @@ vforce copy_node 0 {0.4*vdd}
 xcopy copy_supply 0 0 0 copy_node copy_other cedro_ramp
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-tran 50p 9.2u 0 0.5n
+tran 50p 8.7u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)

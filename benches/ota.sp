@@ -1,7 +1,7 @@
 Integrator OTA loop gain in the transfer configuration
 * Middlebrook double injection at the OTA's inn gate, so the OTA's own input capacitance loads sum.
 * A huge inductor and a shift source close the loop at DC only, placing vint at the chosen level.
-* Below about 10 Hz the gmin conductances on sum outweigh its 300 fF, so the DC gain is read on the
+* Below about 10 Hz the gmin conductances on sum outweigh its 600 fF, so the DC gain is read on the
 * plateau between 10 Hz and 1 kHz, more than a decade under the dominant pole.
 
 .subckt loop vdd chopin params: level=0.3 acv=0 aci=0
@@ -9,8 +9,8 @@ xbias vdd 0 pbias cedro_bias
 xvref vdd 0 vref vlow cedro_vref
 xota vdd 0 vref inn out chopin pbias cedro_ota
 xthreshold vdd 0 out 0 vth cedro_threshold
-xci out sum sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcs sum 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xci out sum sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcs sum 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 vinj inn sum dc 0 ac {acv}
 iinj 0 sum dc 0 ac {aci}
 lbreak out shifted 1e18
@@ -37,6 +37,7 @@ vchopoffset chopoffset 0 {vdd}
 xoffset vdd chopoffset loop level=0.8
 
 .control
+set num_threads=1
 op
 let first = 1000*(v(xoffset.inn) - v(xoffset.vref))
 set first = "$&first"

@@ -23,6 +23,7 @@ xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 cload clk 0 50f
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.

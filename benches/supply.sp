@@ -5,8 +5,9 @@ CEDRO oscillator at 1.8 V, 1.62 V and 1.98 V
 
 * SUPPLY STEPS
 * The supply ramps slowly between plateaus, so the loop tracks it and each
-* plateau starts from a settled state.
-vsupply vdd 0 pwl(0 0 1u 1.8 5u 1.8 5.3u 1.62 8.7u 1.62 9u 1.98 12.4u 1.98)
+* plateau starts from a settled state. At the 157 ns period of slow_cold each
+* plateau holds its settling periods and 8 measured ones, with two to spare.
+vsupply vdd 0 pwl(0 0 1u 1.8 4.5u 1.8 4.8u 1.62 7.7u 1.62 8u 1.98 10.9u 1.98)
 x1 vdd 0 clk 0 0 cedro
 
 * CLOCK LOAD
@@ -14,11 +15,12 @@ xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 cload clk 0 50f
 
 .control
+set num_threads=1
 save v(vdd) v(clk)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-tran 50p 12.4u 0 0.5n
+tran 50p 10.9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.data v(vdd) v(clk)

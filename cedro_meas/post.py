@@ -15,6 +15,7 @@ RATIO = 0.4
 SETTLE_PERIODS = 12
 MEASURE_PERIODS = 12
 HELD_SETTLE_PERIODS = 8
+SUPPLY_MEASURE_PERIODS = 8
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -186,7 +187,7 @@ def supply():
             raise MeasurementError(f"no clock at {level} V")
         nominal = np.median(np.diff(edges))
         settle = SETTLE_PERIODS if level == 1.8 else HELD_SETTLE_PERIODS
-        chosen = window(edges, start + settle * nominal, stop, MEASURE_PERIODS, f"{level} V")
+        chosen = window(edges, start + settle * nominal, stop, SUPPLY_MEASURE_PERIODS, f"{level} V")
         frequencies[level] = 1.0 / np.mean(periods(chosen))
     shifts = [100.0 * (frequencies[level] / frequencies[1.8] - 1.0) for level in (1.62, 1.98)]
     return {"freq_mhz": 1e-6 * frequencies[1.8], "shift_pct": shifts}

@@ -12,9 +12,10 @@ xmt8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * INPUT PAIR
 * inp sits on the diode side, so its drain is a low-impedance node and Miller adds little to the timing node.
-* The pair is wide for weak-inversion gm, which sets the input noise, at the cost of about 20 fF on the timing node.
-xmp1 diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp2 first inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The pair is kept narrow because its gate capacitance loads the timing node and changes with the supply.
+* At w=12 it added about 20 fF and moved the ramp time by 0.16% between 1.62 V and 1.8 V.
+xmp1 diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp2 first inn tail tail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn2 first diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

@@ -4,7 +4,7 @@ xota vdd vss vref sum vint chop pbias cedro_ota
 
 * INTEGRATING CAPACITOR
 * bottom plate on vint, the driven side, so its parasitic stays off sum
-xci sum vint sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, twice Cs
+xci sum vint sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, twice Cs
 
 * HOLD SWITCH
 xhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

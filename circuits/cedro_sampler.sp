@@ -11,9 +11,12 @@ xi4 xbn xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xj4 xbn xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SAMPLING CAPACITORS
-* c0 top plate, c1 bottom plate on vss, 2 fF/um2 on (6.9+0.15)^2 gives 99 fF
-xcsa topa vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xcsb topb vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* c0 top plate, c1 bottom plate on vss, 2 fF/um2 on (9.8+0.15)^2 gives 198 fF
+* The charge that reaches sum outside the transfers sets the held sample's offset from vref, and
+* part of it does not scale with vdd. Doubling Cs from 99 fF halved the change of that offset from
+* 1.62 V to 1.98 V, from 0.63 mV to 0.30 mV at tt.
+xcsa topa vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcsb topb vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * TRACK SWITCHES
 * The track switch is an nfet alone. Near 0.4 vdd a pfet adds little conductance, and its channel charge moved the sample by 0.2% of vdd across the supply at ff and 85 C.

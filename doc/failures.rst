@@ -90,8 +90,52 @@ oscillator run (see the CPU note in the README).
 ief bench schedule too short at slow_cold
 -----------------------------------------
 
-The ief bench applies its step at 5 us and holds the integrator at 11 us. At
-slow_cold the period is 157 ns, so 30 cycles and the 8 measured periods end
-after 11 us and the post script refuses the run. The row is not measured
-there and stands in ``signoff/pending``. The fix is to place the hold and the
-second step a counted number of periods after the first step.
+The ief bench applied its step at 5 us and held the integrator at 11 us. At
+slow_cold the period is 157 ns, so 30 cycles and the 8 measured periods ended
+after 11 us and the post script refused the run. signoff counts a run without
+a value as an error, which a pending row does not cover, so the CI run on
+9eed41f failed.
+
+Fix: the step now comes at 4.5 us, the hold at 10.8 us and the second step at
+13.5 us. Every window fits the slow_cold period with two periods to spare.
+
+CI verdict check matched no verdict
+-----------------------------------
+
+``make test`` compared the last line of each sign-off log with the bare
+strings ``SIGNOFF PASS`` and ``SIGNOFF OPEN``. signoff prints the cell and a
+summary after the verdict, so even an open configuration failed the target.
+
+Fix: the Makefile matches the verdict as a prefix.
+
+cmp1 input capacitance moved the period with the supply
+-------------------------------------------------------
+
+The supply bench showed the frequency falling by 0.56% at 1.62 V and rising
+by 0.45% at 1.98 V at tt. A probe of one oscillator run at each supply split
+the change into two parts of about equal size. One was the ramp time itself.
+A bench of the ramp, multiplexer, cmp1, cmp2 and sampler with fixed switch
+states found the ramp time to 0.4 vdd constant within 0.01% without cmp1 and
+moving by +0.165% and -0.145% with it. The w=12 lvt input pair added about
+20 fF to the timing node, and that capacitance depends on the absolute gate
+voltage rather than on its fraction of vdd.
+
+Fix: the cmp1 pair is now w=3. The ramp time moves by +0.065% and -0.042% in
+the same bench. The input noise rises from 0.29 to 0.49 mV rms (cmpnoise
+bench), against a phase noise limit with 16 dB of margin.
+
+The other part is the offset of the held sample from vref, which falls from
+4.2 mV at 1.62 V to 1.8 mV at 1.98 V. It is set by the charge that reaches the
+summing node outside the transfers, and it is not fixed yet.
+
+Oscillator runs too slow for CI
+-------------------------------
+
+One 3 us oscillator transient took about 3 CPU minutes. About three quarters
+of its 460 MOS devices sat in the logic, 138 of them in delay chains of
+l=0.5 inverters, and ngspice spends most of its time evaluating devices.
+
+Fix: each delay chain is now one to three longer-channel stages, and qdn and
+qmn are inverted copies of qd and qm. The logic has 266 MOS devices instead
+of 350, and the same 3 us run takes about 20% less time. The benches were
+also trimmed to the periods that their windows need at slow_cold.

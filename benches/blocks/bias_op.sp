@@ -7,6 +7,7 @@ vsense out 0 0.6
 * start the operating point search from the zero-current state
 .nodeset v(xbias.nbias)=0 v(xbias.source)=0 v(xbias.pgate)={vdd} v(pbias)={vdd} v(xbias.mirror)={vdd}
 .control
+set num_threads=1
 op
 let iout = i(vsense)*1e6
 let iblock = -i(vsupply)*1e6 - iout

@@ -8,6 +8,7 @@ xvref vddvref 0 vref vlow cedro_vref
 xthreshold vddthreshold 0 vref 0 vth cedro_threshold
 xota vddota 0 vref out out 0 pbias cedro_ota
 .control
+set num_threads=1
 op
 let bias_ua = -i(vbias)*1e6
 let vref_ua = -i(vvref)*1e6

@@ -8,6 +8,7 @@ vdd2 vdd2 0 {vdd}
 vint2 vint2 0 0
 xthreshold2 vdd2 0 vint2 0 vth2 cedro_threshold
 .control
+set num_threads=1
 op
 let vref_ratio = v(vref)/v(vdd)
 let vlow_ratio = v(vlow)/v(vdd)

@@ -13,10 +13,11 @@ vhold hold 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vchop chop 0 pwl(0 0 1.3u 0 1.301u {vdd} 1.5u {vdd} 1.501u 0)
 vsample far 0 pwl(0 0 1.2u 0 1.201u 0.2 1.4u 0.2 1.401u 0)
 rswitch far plate 5k
-xcs plate sum sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcs plate sum sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 .tran 0.1n 1.7u
 .control
+set num_threads=1
 run
 meas tran vint_held find v(vint) at=0.99u
 meas tran vref_held find v(vref) at=0.99u

@@ -49,6 +49,7 @@ cclk clk 0 50f
 + v(chop) v(clk) i(vsupply)
 
 .control
+set num_threads=1
 run
 meas tran vdd_level find v(vdd) at=1u
 let half = vdd_level / 2

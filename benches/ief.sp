@@ -5,11 +5,12 @@ CEDRO error feedback, 5 mV threshold step, running and held
 
 * SUPPLY AND TEST PINS
 * The step enters vtst behind 10 kOhm. It rises at 4.5 us with the loop
-* running, and falls at 13.5 us while the integrator is held from 10.8 us.
-* The times fit the 157 ns period of slow_cold: 20 periods before the step,
-* 38 after it and 16 on each held level, with two periods to spare.
+* running, and falls at 13.9 us while the integrator is held from 10.8 us.
+* The times fit the slow_cold periods of 156 ns running and 171 ns held:
+* 20 periods before the step, 38 after it and 16 on each held level, with
+* at least one period to spare.
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vstep step 0 pwl(0 0 4.5u 0 4.5002u 5m 13.5u 5m 13.5002u 0)
+vstep step 0 pwl(0 0 4.5u 0 4.5002u 5m 13.9u 5m 13.9002u 0)
 rstep step vtst 10k
 vhold hold_source 0 pwl(0 0 10.8u 0 10.8002u {vdd})
 rhold hold_source hold 1k
@@ -25,7 +26,7 @@ save v(vdd) v(clk) v(step) v(hold)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-tran 50p 16.2u 0 0.5n
+tran 50p 17u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata ief.data v(vdd) v(clk) v(step) v(hold)

@@ -61,18 +61,20 @@ a row says otherwise, and the runs that made them are named in the table.
    * - R6
      - Cs of 10 fF made one switch's charge injection a 0.36% supply shift.
      - serious
-     - Cs is 99 fF and counted in Ct, Ci is about 200 fF, the transfer
-       switch is complementary and the track switch is an NMOS with a dummy.
+     - Cs is 198 fF and counted in Ct, Ci is 400 fF, the transfer switch is
+       complementary and the track switch is an NMOS with a dummy. Cs was
+       doubled from 99 fF because the charge that the OTA's chopped input
+       gates carry onto sum moved the held sample with the supply (see
+       ``doc/failures.rst``).
      - supply bench. The osc bench prints the Ct it measures (ct_ff).
    * - R7
      - cmp1's input node dumped its charge onto each new ramp.
      - serious
      - rsta closes at least 300 ps after the toggle, and the multiplexer
-       leaves capa at least 1 ns after that. The logic block bench gave
-       625 ps and 1.97 ns at tt with the final flip-flop (``make blocks``),
-       and 0.47 to 1.16 ns and 1.44 to 3.04 ns over the three corners at
-       1.62 and 1.98 V with the earlier flip-flop, whose output paths are
-       unchanged.
+       leaves capa at least 1 ns after that. With the leaner delay lines the
+       logic block bench (``make blocks``, one run a corner) gave 801 ps and
+       1.78 ns at tt, 615 ps and 1.30 ns at fast_hot and 1.30 ns and 2.57 ns
+       at slow_cold.
      - osc bench, equation_error_pct.
    * - R8
      - The correction range did not fit at 1.62 V.
@@ -106,9 +108,8 @@ a row says otherwise, and the runs that made them are named in the table.
      - Two ramp ends a period moving 30 ps each gave 0.061% at fast_hot.
      - minor
      - The sampling and ramp-start edges come through matched paths. The
-       logic block bench gave skews of 0 and -2 ps at tt with the final
-       flip-flop, and -6 to +4 ps, moving at most 3 ps between 1.62 and
-       1.98 V, over the corners with the earlier one.
+       logic block bench gave skews of 0 and -5 ps at tt, -5 and -4 ps at
+       fast_hot and 0 and +1 ps at slow_cold with the leaner delay lines.
      - supply bench at fast_hot.
    * - S1
      - With vint near 0 after power-up, ramps end after about 39 ns and cmp2

@@ -97,7 +97,9 @@ a value as an error, which a pending row does not cover, so the CI run on
 9eed41f failed.
 
 Fix: the step now comes at 4.5 us, the hold at 10.8 us and the second step at
-13.5 us. Every window fits the slow_cold period with two periods to spare.
+13.9 us, and the run ends at 17 us. A first try at 13.5 us forgot that the
+held period at slow_cold is 171 ns, not 156 ns. Every window now fits with at
+least one period to spare, and the osc bench ends at 9 us for the same reason.
 
 CI verdict check matched no verdict
 -----------------------------------
@@ -124,9 +126,26 @@ Fix: the cmp1 pair is now w=3. The ramp time moves by +0.065% and -0.042% in
 the same bench. The input noise rises from 0.29 to 0.49 mV rms (cmpnoise
 bench), against a phase noise limit with 16 dB of margin.
 
-The other part is the offset of the held sample from vref, which falls from
-4.2 mV at 1.62 V to 1.8 mV at 1.98 V. It is set by the charge that reaches the
-summing node outside the transfers, and it is not fixed yet.
+Held sample offset moved with the supply
+----------------------------------------
+
+The other part of the supply shift was the offset of the held sample from
+vref, which fell from 4.2 mV at 1.62 V to 1.8 mV at 1.98 V at tt. Zero-volt
+probes in the summing node showed about 1 fC a period flowing from the
+sampler through sum into the OTA's input. The chopper swaps the two input
+gates between sum and vref at every toggle, and each w=16 l=2 gate (about
+265 fF) carries its charge with it.
+
+Fix: the OTA pair is now w=8 l=1, and Cs and Ci are doubled to 198 fF and
+400 fF, with the timing capacitor trimmed down by the same amount. In probe
+runs at tt the offset now moves by 0.30 mV over the supply range and the
+shift is -0.18% and +0.10%. The OTA keeps 61 dB of gain and 56 degrees of
+phase margin at fast_hot (ota bench).
+
+The supply bench now meets supply_shift at every corner. Sample 8 of the
+mismatch row still gives -0.265% at 1.62 V. The remaining shift is split
+about evenly between cmp1's gate capacitance, the track switch and the held
+sample offset, each near 0.05%.
 
 Oscillator runs too slow for CI
 -------------------------------

@@ -35,10 +35,9 @@ a row says otherwise, and the runs that made them are named in the table.
      - startup bench at every corner. recover bench at tt with vint started
        at 0 and at vdd, and from capa at vdd with cmp1 high, as rows
        recover_vint and recover_dead of ``signoff/cedro.toml``
-       (``signoff sim signoff/cedro.toml recover --corner tt``). One such
-       run with vint at vdd, before the final step settings, settled in
-       1.2 us. In the clean-clone CI run they settled in 0.79 us (vint at 0),
-       1.57 us (vint at vdd) and 0.81 us (dead state).
+       (``signoff sim signoff/cedro.toml recover --corner tt``). In the
+       clean-clone CI run on da71bfc they settled in 0.93 us (vint at 0),
+       1.46 us (vint at vdd) and 0.92 us (dead state).
        The 1 ms whole-oscillator ramp is not run yet and is listed in
        ``signoff/pending``.
    * - R3

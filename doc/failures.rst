@@ -157,4 +157,5 @@ l=0.5 inverters, and ngspice spends most of its time evaluating devices.
 Fix: each delay chain is now one to three longer-channel stages, and qdn and
 qmn are inverted copies of qd and qm. The logic has 266 MOS devices instead
 of 350, and the same 3 us run takes about 20% less time. The benches were
-also trimmed to the periods that their windows need at slow_cold.
+also trimmed to the periods that their windows need at slow_cold. The whole
+CI run fell from 76 to 51 minutes on 8 cores, still over its 30-minute aim.

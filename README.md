@@ -49,38 +49,34 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 ## Results
 
 All figures are from the schematic with estimated wire loads, and none is
-from a model or an extracted layout yet. Unless a row says otherwise they come
-from one `signoff run signoff/cedro.toml` of these sources on 8 cores, made
-before the recovery rows were limited to tt and stopped once the osc, supply
-and noise benches had finished. The CI run of `make test` prints the complete
-table (`build/signoff/cedro/spec/table.md`).
+from a model or an extracted layout yet. They come from the clean-clone CI
+run of `make test` on commit da71bfc (`build/signoff/cedro/spec/table.md` and
+the bench post logs). The circuits and benches of that commit are those of
+this one, and the runs use fixed seeds. That run ended SIGNOFF FAIL only
+because `signoff/pending` still listed supply_shift_mismatch, which it met.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 7.932 MHz | 6.375 MHz | 9.993 MHz | met |
-| Supply current (current_typical) | at most 400 uA | 152.5 uA | 116.8 uA | 216.3 uA | met |
-| Period against 2 R Ct ln(1/(1-a)), running | stretch | +0.67% | +1.22% | +0.31% | printed |
-| The same, held, plus twice the loop delay | stretch | +1.71% | +1.52% | +1.91% | printed |
-| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.56%, +0.45% | -0.37%, +0.35% | -0.97%, +0.68% | missed |
-| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.63% to -0.45%, +0.41% to +0.53% | | | missed |
-| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.906 to 7.937 MHz | | | met |
-| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -122.6 dBc/Hz | | | met |
-| Timing core in the oscillator (freq_extracted, schematic item) | 7.6 to 8.4 MHz | 7.932 MHz | | | schematic met, no layout yet |
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.002 MHz | 6.393 MHz | 10.171 MHz | met |
+| Supply current (current_typical) | at most 400 uA | 150.9 uA | 115.2 uA | 214.7 uA | met |
+| Period against 2 R Ct ln(1/(1-a)), running | stretch | +0.40% | +0.70% | +0.19% | printed |
+| The same, held, plus twice the loop delay | stretch | +0.96% | +0.79% | +1.07% | printed |
+| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.160%, +0.119% | -0.206%, +0.100% | -0.174%, +0.147% | met |
+| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.208% to -0.145%, +0.097% to +0.136% | | | met |
+| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.978 to 8.011 MHz | | | met |
+| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | 0.81% | 2.51% | 1.49% | met |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | met |
+| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | met |
+| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | 64.7 dB | 61.1 dB | met |
+| OTA phase margin (ota_phase_margin) | at least 50 deg | 62.0 deg | 65.6 deg | 56.3 deg | met |
+| Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | met |
+| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.93 us, 1.46 us | | | met |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.92 us | | | met |
+| Model against transistors (model_period) | within 0.5% | | | | no model yet |
+| Timing core in the oscillator (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.002 MHz | | | schematic met, no layout yet |
 
-The following come from single-bench runs (`signoff sim signoff/cedro.toml BENCH --corner C`):
-
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| OTA DC gain in its loop (ota_gain) | at least 60 dB | 68.9 dB | 68.7 dB | 64.7 dB | ota bench |
-| OTA phase margin (ota_phase_margin) | at least 50 deg | 67.4 deg | 68.7 deg | 63.0 deg | ota bench |
-| Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | bias bench |
-| Residual after 30 cycles (ief_residual) | at most 10% | 0.25% | not measured, the bench holds too early | 0.28% | ief bench in the clean-clone CI run |
-| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | startup bench in the clean-clone CI run |
-| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.79 us, 1.57 us | | | recover bench in the clean-clone CI run |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.81 us | | | recover bench in the clean-clone CI run |
-
-The recovery rows run at tt only. The ief row is not measured at slow_cold (see
-`signoff/pending`).
+The recovery rows run at tt only. The held ief shift is 420 ps at tt, 561 ps
+at slow_cold and 259 ps at fast_hot.
 
 ## Use
 
@@ -108,19 +104,33 @@ listed in `signoff/pending`, which `make test` prints.
 
 ## Notes
 
-- CPU time. The 9.2 us osc transient at tt took about 16 CPU minutes in the
-  run above (47,470 time points), so an 8 us transient takes about 14, far
-  over the 2 CPU minutes that were planned. The circuit has about 460 MOS
-  devices, 370 of them in the phase logic, each a BSIM4 evaluation at every
-  Newton step. Worse, the logic's latches are only simulated correctly with
-  trtol=1 and a 0.5 ns maximum step (see `doc/failures.rst`), which doubled
-  the time points. A whole CI run is therefore about an hour on 8 cores,
-  against the 30 minutes that CI aims at. A leaner logic block is the way to
-  bring it down.
-- The supply rejection misses its limit (frequency change of -0.56% at
-  1.62 V and +0.45% at 1.98 V at tt, supply bench). The periods are settled
-  on each plateau, so this is a systematic dependence, not a settling error.
-  It is listed in `signoff/pending` with the figures.
+- CPU time. One 8 us osc transient at tt takes 5.7 CPU minutes (339 s,
+  the deck of the CI run cut to 8 us and run with `/usr/bin/time` beside one
+  other run), against the 2 CPU minutes that were planned. The circuit has
+  about 390 MOS devices, 266 of them in the phase logic, and ngspice
+  evaluates every device at every Newton step, switching or not. That run
+  has 39,345 accepted and 12,175 rejected time points and 214,022 Newton
+  iterations, and spends 254 s of its 333 s in device evaluation. About a
+  third of the time points come from the 0.5 ns maximum step. A 1 ns step
+  breaks the result (short transfer pulses appear that a 0.5 ns run never
+  shows, and the period moves by several percent), so the step stays. The
+  rest cluster in the 5 to 10 ns after each toggle and each window edge,
+  where some 30 logic nodes switch in sequence. On a 3 us run, KLU, gear
+  integration and looser vntol and abstol gave no real gain, and device
+  bypass ran 1.5 times faster but moved the period by 0.5%.
+- CI time. The clean-clone run of `.ci/run` on commit 30de679 took 51 minutes
+  on 8 cores (360 CPU minutes), against the 30 minutes that CI aims at. The
+  leaner logic and the shorter benches cut it from 76 minutes. The supply
+  bench alone is 11 runs of 10.9 us (three corners and eight mismatch
+  samples), nearly half of the total. Fewer devices in the logic, or
+  schedules that follow each corner's period, are the next steps.
+- Supply rejection. The first circuit moved the frequency by -0.56% and
+  +0.45% at tt. Probe runs at fixed supplies split that into the gate
+  capacitance of cmp1's input pair on the timing node and the charge that the
+  OTA's chopped input gates carried onto sum, which offset the held sample
+  from vref by an amount that did not scale with vdd. A smaller cmp1 pair, a
+  smaller OTA pair and a doubled Cs and Ci brought it to the figures above
+  (`doc/failures.rst`).
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by
@@ -129,9 +139,10 @@ listed in `signoff/pending`, which `make test` prints.
   loop gives below its bandwidth, so it is pessimistic there.
 - The period equation uses R from a copy of the timing resistor held at
   0.4 vdd in the same run, and Ct from the charge that R delivers during
-  each ramp divided by the voltage it moves the node. A fit of the ramp's
-  time constant gives a Ct about 1.4% lower, because the junctions and
-  cmp1's gate make the node's capacitance fall as the ramp rises.
+  each ramp divided by the voltage it moves the node. With the earlier w=12
+  cmp1 pair a fit of the ramp's time constant gave a Ct about 1.4% lower,
+  because the junctions and cmp1's gate make the node's capacitance fall as
+  the ramp rises. That comparison was not repeated with the w=3 pair.
 - The held equation adds twice the delay from a ramp crossing vth to the
   end of that ramp, which is cmp1's delay plus the latch's.
 - Block design benches live in `benches/blocks/` with their own

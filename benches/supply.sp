@@ -6,7 +6,7 @@ CEDRO oscillator at 1.8 V, 1.62 V and 1.98 V
 * SUPPLY STEPS
 * The supply ramps slowly between plateaus, so the loop tracks it and each
 * plateau starts from a settled state. At the 157 ns period of slow_cold each
-* plateau holds its settling periods and 8 measured ones, with two to spare.
+* plateau holds its settling periods and 8 measured ones, with at least one to spare.
 vsupply vdd 0 pwl(0 0 1u 1.8 4.5u 1.8 4.8u 1.62 7.7u 1.62 8u 1.98 10.9u 1.98)
 x1 vdd 0 clk 0 0 cedro
 

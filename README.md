@@ -50,10 +50,10 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 All figures are from the schematic with estimated wire loads, and none is
 from a model or an extracted layout yet. They come from the clean-clone CI
-run of `make test` on commit da71bfc (`build/signoff/cedro/spec/table.md` and
-the bench post logs). The circuits and benches of that commit are those of
-this one, and the runs use fixed seeds. That run ended SIGNOFF FAIL only
-because `signoff/pending` still listed supply_shift_mismatch, which it met.
+run of `make test` on commit 30de679 (`build/signoff/cedro/spec/table.md` and
+the bench post logs), which ended SIGNOFF OPEN for both configurations. The
+circuits and benches of that commit are those of this one, the runs use fixed
+seeds, and the run before it on da71bfc gave the same table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

@@ -36,7 +36,7 @@ a row says otherwise, and the runs that made them are named in the table.
        at 0 and at vdd, and from capa at vdd with cmp1 high, as rows
        recover_vint and recover_dead of ``signoff/cedro.toml``
        (``signoff sim signoff/cedro.toml recover --corner tt``). In the
-       clean-clone CI run on da71bfc they settled in 0.93 us (vint at 0),
+       clean-clone CI run on 30de679 they settled in 0.93 us (vint at 0),
        1.46 us (vint at vdd) and 0.92 us (dead state).
        The 1 ms whole-oscillator ramp is not run yet and is listed in
        ``signoff/pending``.
@@ -71,7 +71,8 @@ a row says otherwise, and the runs that made them are named in the table.
      - serious
      - rsta closes at least 300 ps after the toggle, and the multiplexer
        leaves capa at least 1 ns after that. With the leaner delay lines the
-       logic block bench (``make blocks``, one run a corner) gave 801 ps and
+       logic block bench (``signoff sim benches/blocks/blocks.toml logic
+       --corner C``, one run a corner) gave 801 ps and
        1.78 ns at tt, 615 ps and 1.30 ns at fast_hot and 1.30 ns and 2.57 ns
        at slow_cold.
      - osc bench, equation_error_pct.

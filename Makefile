@@ -1,8 +1,9 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
 
-.PHONY: sim test pytest signoff blocks clean
+.PHONY: sim test pytest signoff blocks crossings mismatch clean
 
 sim:
 	signoff sim signoff/cedro.toml osc --corner tt
@@ -18,7 +19,8 @@ pytest:
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$config > build/$$name.log 2>&1 & \
 	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -30,7 +32,14 @@ signoff:
 	    *) echo "$$config: $$verdict"; status=1 ;; \
 	  esac; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff/pending:"; cat signoff/pending; echo; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  awk -v name=$$name 'NF == 3 {printf "%s: %.1f minutes, %.1f CPU minutes\n", name, $$1/60, ($$2+$$3)/60}' build/$$name.time; \
+	done; \
+	cat build/*.time | awk 'NF == 3 {cpu += $$2 + $$3} END {printf "signoff runs: %.1f CPU minutes in total\n", cpu/60}'; \
+	find build/signoff -name run.log -exec cat {} + | \
+	  awk '/^Total analysis time/ {cpu += $$NF; runs += 1} END {printf "ngspice analyses: %d runs, %.1f CPU minutes\n", runs, cpu/60}'; \
 	exit $$status
 
 clean:
@@ -40,3 +49,12 @@ clean:
 BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integrator
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$bench --corner tt -j 1 || exit 1; done
+
+# Block benches and the supply bench at the corner crossings, outside CI. The figures are
+# recorded in doc/crossings.rst.
+crossings:
+	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply -j $(JOBS) --out build/crossings
+
+# The supply bench over 30 seeded mismatch draws at tt, outside CI.
+mismatch:
+	signoff sim signoff/cedro.toml supply --corner tt --samples 30 -j $(JOBS) --out build/mismatch

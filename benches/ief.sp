@@ -22,6 +22,7 @@ cload clk 0 50f
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(clk) v(step) v(hold)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
@@ -30,5 +31,6 @@ tran 50p 17u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata ief.data v(vdd) v(clk) v(step) v(hold)
+rusage cputime
 .endc
 .end

@@ -19,6 +19,7 @@ xcopy copy_supply 0 0 0 copy_node copy_other cedro_ramp
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
@@ -27,4 +28,5 @@ tran 50p 9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+rusage cputime
 .endc

@@ -24,6 +24,7 @@ cload clk 0 50f
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
@@ -32,5 +33,6 @@ tran 50p 6.5u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata recover.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)
+rusage cputime
 .endc
 .end

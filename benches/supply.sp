@@ -16,6 +16,7 @@ cload clk 0 50f
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(clk)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
@@ -24,5 +25,6 @@ tran 50p 10.9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.data v(vdd) v(clk)
+rusage cputime
 .endc
 .end

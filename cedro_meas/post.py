@@ -16,6 +16,8 @@ SETTLE_PERIODS = 12
 MEASURE_PERIODS = 12
 HELD_SETTLE_PERIODS = 8
 SUPPLY_MEASURE_PERIODS = 8
+RELEASE_HELD_PERIODS = 4
+RELEASE_STEP_PERIODS = 8
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -233,8 +235,10 @@ def ief():
 
 
 def startup():
+    """Time until every period lies within 2% of both the settled period and the period equation."""
     folder = run_folder()
-    data = load(folder, "startup.data", ["v(vdd)", "v(clk)"])
+    data = load(folder, "startup.data", ["v(vdd)", "v(clk)", "v(x1.xcore.capa)", "v(x1.xcore.capb)",
+                                         "v(x1.rsta)", "v(x1.rstb)", "i(vforce)"])
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
     reached = crossings(time, data["v(vdd)"], 1.62 - 1e-6, "rise")
@@ -246,11 +250,15 @@ def startup():
     if len(spans) < MEASURE_PERIODS + 1:
         raise MeasurementError(f"{len(spans)} periods after the supply reached 1.62 V")
     settled = float(np.mean(spans[-MEASURE_PERIODS:]))
-    outside = np.nonzero(np.abs(spans / settled - 1.0) > 0.02)[0]
+    resistance = copy_resistance(data, supply)
+    expected = equation_period(ramp_rc(data, edges[-MEASURE_PERIODS - 1], edges[-1], supply, resistance), RATIO)
+    outside = np.nonzero((np.abs(spans / settled - 1.0) > 0.02) | (np.abs(spans / expected - 1.0) > 0.02))[0]
     if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
-        raise MeasurementError("the period is still moving in the last periods of the run")
-    settle = edges[outside[-1] + 1] - reached if len(outside) else 0.0
-    return {"settle_us": 1e6 * max(settle, 0.0), "settled_freq_mhz": 1e-6 / settled}
+        settle = time[-1] - reached
+    else:
+        settle = edges[outside[-1] + 1] - reached if len(outside) else 0.0
+    return {"settle_us": 1e6 * max(settle, 0.0), "settled_freq_mhz": 1e-6 / settled,
+            "settled_error_pct": equation_error_pct(settled, expected)}
 
 
 def recover():
@@ -261,9 +269,10 @@ def recover():
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
     edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise")
+    if len(edges) < MEASURE_PERIODS + 2:
+        # A clock that stays dead, or never reaches a steady run of periods, has not recovered.
+        return {"settle_us": 1e6 * time[-1], "periods": max(len(edges) - 1, 0)}
     spans = periods(edges)
-    if len(spans) < MEASURE_PERIODS + 1:
-        raise MeasurementError(f"{len(spans)} periods in the run")
     resistance = copy_resistance(data, supply)
     expected = equation_period(ramp_rc(data, edges[-MEASURE_PERIODS - 1], edges[-1], supply, resistance), RATIO)
     outside = np.nonzero(np.abs(spans / expected - 1.0) > 0.02)[0]
@@ -273,7 +282,50 @@ def recover():
     return {"settle_us": 1e6 * settle, "final_error_pct": equation_error_pct(np.mean(spans[-MEASURE_PERIODS:]), expected)}
 
 
-BENCHES = {"osc": osc, "supply": supply, "ief": ief, "startup": startup, "recover": recover}
+def release():
+    """Periods after hold is released shortly after a toggle, against the held period and the equation."""
+    folder = run_folder()
+    data = load(folder, "release.data", ["v(vdd)", "v(clk)", "v(hold)", "v(x1.xcore.capa)",
+                                         "v(x1.xcore.capb)", "v(x1.rsta)", "v(x1.rstb)", "i(vforce)"])
+    time = data["time"]
+    supply = float(data["v(vdd)"][-1])
+    powered = supply_settled(data)
+    released = crossings(time, data["v(hold)"], 0.5 * supply, "fall", start=powered)
+    if len(released) != 1:
+        raise MeasurementError(f"{len(released)} hold releases, expected 1")
+    released = released[0]
+    toggles = np.sort(np.concatenate([crossings(time, data["v(clk)"], 0.5 * supply, "rise"),
+                                      crossings(time, data["v(clk)"], 0.5 * supply, "fall")]))
+    before = toggles[toggles < released]
+    if len(before) == 0:
+        raise MeasurementError("no toggle before the release")
+
+    edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise")
+    held = edges[(edges > powered) & (edges < released)]
+    if len(held) < RELEASE_HELD_PERIODS + 1:
+        raise MeasurementError(f"{len(held) - 1} held periods before the release, need {RELEASE_HELD_PERIODS}")
+    held_period = float(np.mean(periods(held[-(RELEASE_HELD_PERIODS + 1):])))
+    after = edges[edges >= held[-1]]
+    spans = periods(after)
+    if len(spans) < RELEASE_STEP_PERIODS + MEASURE_PERIODS:
+        raise MeasurementError(f"{len(spans)} periods after the release, need {RELEASE_STEP_PERIODS + MEASURE_PERIODS}")
+
+    resistance = copy_resistance(data, supply)
+    expected = equation_period(ramp_rc(data, after[-MEASURE_PERIODS - 1], after[-1], supply, resistance), RATIO)
+    outside = np.nonzero(np.abs(spans / expected - 1.0) > 0.02)[0]
+    if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
+        raise MeasurementError("the period is still moving in the last periods of the run")
+    settle = after[outside[-1] + 1] - released if len(outside) else 0.0
+    return {
+        "step_pct": 100.0 * (float(np.max(spans[:RELEASE_STEP_PERIODS])) / held_period - 1.0),
+        "settle_us": 1e6 * max(settle, 0.0),
+        "lag_ns": 1e9 * (released - before[-1]),
+        "final_error_pct": equation_error_pct(np.mean(spans[-MEASURE_PERIODS:]), expected),
+    }
+
+
+BENCHES = {"osc": osc, "supply": supply, "ief": ief, "startup": startup, "recover": recover,
+           "release": release}
 
 
 def main(argv):

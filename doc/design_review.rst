@@ -121,4 +121,50 @@ a row says otherwise, and the runs that made them are named in the table.
        the track switch closes again once the transfer switch is open. cmp2
        catches a 12.6 ns crossing at every corner in its block bench.
      - recover bench with vint at 0 and at vdd, judged against the period
-       equation 2 R Ct ln(1/(1 - a)) rather than the run's last period.
+       equation 2 R Ct ln(1/(1 - a)) rather than the run's last period. The
+       startup bench now holds its settled period to the same equation (R17).
+   * - R14
+     - Releasing hold early in a half period opened the track and transfer
+       switches of a capacitor in reset. The false 0 V sample lengthened the
+       following periods by about 28% for about 1 us.
+     - serious
+     - hold_int rises with hold at once but falls only while the capacitor
+       in reset is marked done (``cedro_logic``, HOLD RELEASE), so the first
+       sample after a release is taken at the next toggle.
+     - release bench, row release_step of ``signoff/cedro.toml`` at every
+       corner: hold falls about 5 ns after a rising clk edge, and the
+       longest of the next 8 periods is compared with the held period. With
+       the earlier logic it gave +20.3% at tt, with the latch -0.38% at tt
+       and -0.38% at slow_cold, settling to within 2% of the period
+       equation in 0.39 us and 0.65 us
+       (``signoff sim signoff/cedro.toml release --corner C``, schematic).
+   * - R15
+     - bias_startup judged the bias against its own final current, so a
+       bias that never started passed at slow_cold.
+     - serious
+     - The bias bench holds the supply at its final value for 20 us after
+       the ramp and compares the current with a second copy of the block on
+       a steady supply, set to its working point by nodesets.
+     - bias_startup at every corner, and the planted fault
+       ``tests/faults/bias_startup_off.patch`` (start-up pull-up gate on
+       vdd), which fails the row at every corner: 1020 us or more at tt and
+       slow_cold, and 20.3 us for the 10 us ramp at fast_hot.
+   * - R16
+     - The period equation takes Ct from the charge that R delivered in the
+       ramp being judged, so R cancels and a wrong R or Ct is not seen.
+     - minor
+     - Not repaired yet. R comes from the bench copy of the resistor, but
+       Ct and the held delay still come from the judged waveform. It is
+       listed in ``signoff/pending``.
+     - equation_running and equation_held (stretch rows) keep their old
+       meaning.
+   * - R17
+     - startup_settle compared the clock with its own settled period, so a
+       lock at a wrong frequency passed.
+     - serious
+     - Every period after the settling time must also lie within 2% of the
+       period equation, with R from a copy of the resistor in the bench.
+       A settled period off the equation makes the figure the whole run.
+     - startup_settle at every corner, and the same bench after 2 us at
+       each of 1.0, 1.2 and 1.4 V (row startup_plateau at tt and
+       slow_cold).

@@ -159,3 +159,40 @@ qmn are inverted copies of qd and qm. The logic has 266 MOS devices instead
 of 350, and the same 3 us run takes about 20% less time. The benches were
 also trimmed to the periods that their windows need at slow_cold. The whole
 CI run fell from 76 to 51 minutes on 8 cores, still over its 30-minute aim.
+
+False sample after an early hold release
+----------------------------------------
+
+The release bench at tt, run on the earlier phase logic, released hold
+5.4 ns after a rising clk edge. The capacitor that had just ended its ramp
+was already in reset, its track switch opened on about 0 V, and the transfer
+moved vint up. The next periods ran 20.3% longer than the held period and
+took 0.98 us to come back within 2% of the period equation.
+
+Fix: hold_int falls only while the capacitor in reset is marked done, so the
+first sample after a release is taken at the next toggle (``cedro_logic``,
+HOLD RELEASE). The same bench now gives -0.38% at tt.
+
+Bias bench judged against its own final current
+------------------------------------------------
+
+With the start-up pull-up disabled, the bias never started after a 10 us
+ramp at tt and slow_cold and printed a load current of about 1 pA, but the
+bench compared that current with its own last value and passed it.
+
+Fix: the bench holds the supply for 20 us after the ramp and compares the
+current with a second copy of the block on a steady supply, set to its
+working point by nodesets. A copy that never starts gets the whole run plus
+1 ms as its figure.
+
+Recovery post script stopped on a dead clock
+--------------------------------------------
+
+With the watchdog's clearing device on the wrong polarity the oscillator
+never left the forced dead state, and the recovery post script stopped
+with "fewer than two edges". signoff counts a run without a value as an
+error, not as a missed row, so a real failure of the circuit would have read
+as a failure of the bench.
+
+Fix: a run with too few clock edges reports the whole run as its settling
+time (6.5 us), which misses the 5 us row.

@@ -196,3 +196,21 @@ def test_missing_signal_fails(tmp_path):
     write_wrdata(path, [[0, 1e-9, 2e-9], [0, 1, 0]], ["time", "v(clk)"])
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["v(capa)"])
+
+
+# BENCH POST SCRIPTS
+
+def test_recover_reports_a_dead_clock_as_not_settled(tmp_path, monkeypatch):
+    from cedro_meas import post
+
+    time = np.linspace(0.0, 6.5e-6, 2001)
+    names = ["time", "v(vdd)", "v(clk)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.rsta)", "v(x1.rstb)",
+             "i(vforce)"]
+    flat = np.zeros_like(time)
+    write_wrdata(tmp_path / "recover.data", [time, flat + 1.8, flat + 1.8, flat + 1.8, flat, flat, flat + 1.8,
+                                             flat - 9e-6], names)
+    (tmp_path / "run.sp").write_text("title\n.control\ntran 50p 6.5u 0 0.5n uic\n.endc\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = post.recover()
+    assert figures["settle_us"] == pytest.approx(6.5)
+    assert figures["periods"] == 0

@@ -38,8 +38,6 @@ signoff:
 	  awk -v name=$$name 'NF == 3 {printf "%s: %.1f minutes, %.1f CPU minutes\n", name, $$1/60, ($$2+$$3)/60}' build/$$name.time; \
 	done; \
 	cat build/*.time | awk 'NF == 3 {cpu += $$2 + $$3} END {printf "signoff runs: %.1f CPU minutes in total\n", cpu/60}'; \
-	find build/signoff -name run.log -exec cat {} + | \
-	  awk '/^Total analysis time/ {cpu += $$NF; runs += 1} END {printf "ngspice analyses: %d runs, %.1f CPU minutes\n", runs, cpu/60}'; \
 	exit $$status
 
 clean:

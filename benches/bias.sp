@@ -48,6 +48,5 @@ let expected_ua = iexpected[length(iexpected)-1]*1e6
 let reached_ua = iload[length(iload)-1]*1e6
 print expected_ua reached_ua
 print start_us
-rusage cputime
 .endc
 .end

@@ -31,6 +31,5 @@ tran 50p 17u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata ief.data v(vdd) v(clk) v(step) v(hold)
-rusage cputime
 .endc
 .end

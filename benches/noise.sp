@@ -61,6 +61,5 @@ echo "ramp_noise_uv = $&ramp_uv"
 echo "threshold_noise_uv = $&threshold_uv"
 echo "period_jitter_ps = $&jitter_ps"
 echo "pn_1mhz_dbc = $&pn"
-rusage cputime
 .endc
 .end

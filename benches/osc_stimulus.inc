@@ -28,5 +28,4 @@ tran 50p 9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
-rusage cputime
 .endc

@@ -114,6 +114,5 @@ let dc_gain_db = vecmin(gain_db)
 let phase_margin_deg = vecmin(margin)
 print dc_gain_db
 print phase_margin_deg
-rusage cputime
 .endc
 .end

@@ -33,6 +33,5 @@ tran 50p 6.5u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata recover.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)
-rusage cputime
 .endc
 .end

@@ -39,6 +39,5 @@ tran 50p 7.2u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata release.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) i(vforce)
-rusage cputime
 .endc
 .end

@@ -37,6 +37,5 @@ tran 50p 15.6u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) i(vforce)
-rusage cputime
 .endc
 .end

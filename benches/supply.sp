@@ -25,6 +25,5 @@ tran 50p 10.9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.data v(vdd) v(clk)
-rusage cputime
 .endc
 .end

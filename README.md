@@ -81,15 +81,18 @@ at slow_cold and 259 ps at fast_hot.
 ## Use
 
 ```
-make sim     # the oscillator at tt, and its waveform plot doc/osc_tt.png
-make test    # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make sim         # the oscillator at tt, and its waveform plot doc/osc_tt.png
+make test        # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make crossings   # block benches and the supply bench at the corner crossings, outside CI
+make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs `signoff`, the project's
 sign-off tool, on the PATH, together with ngspice and the sky130A PDK under
 `$PDK_ROOT`. The last line that `signoff run` prints is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which `make test` prints.
+listed in `signoff/pending`, which `make test` prints. It ends with the wall
+and CPU time of each sign-off run, with its simulations, and their total.
 
 ## Layout of the project
 

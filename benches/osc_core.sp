@@ -7,5 +7,6 @@ CEDRO oscillator around the timing core, integrator running and then held
 .include circuits/cedro_integrator.sp
 .include circuits/cedro_logic.sp
 .include circuits/cedro.sp
+.include benches/timing_copy.inc
 .include benches/osc_stimulus.inc
 .end

@@ -20,7 +20,21 @@ xcopy copy_supply 0 0 0 copy_node copy_other cedro_ramp
 .control
 set num_threads=1
 option klu
-save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+
+* NODE CAPACITANCE
+op
+let supply_level = v(node_supply)
+set supply = "$&supply_level"
+foreach fraction 0 0.1 0.2 0.3 0.4
+  let level = $fraction*$supply
+  set level_text = "$&level"
+  alter vnode dc = $&level
+  ac lin 1 1e7 1e7
+  let farads = -imag(i(vnode))/(2*pi*1e7)
+  echo "$level_text $&farads" >> node.data
+end
+
+save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce) v(xnode_core.capa) v(node_cmp)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
@@ -28,4 +42,12 @@ tran 50p 9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+
+* CMP1 DELAY
+let trip_level = 0.4*$supply
+let half_level = 0.5*$supply
+meas tran node_trip when v(xnode_core.capa)=$&trip_level rise=1
+meas tran node_out when v(node_cmp)=$&half_level rise=1
+let node_delay = node_out - node_trip
+echo "$&node_delay" > delay.data
 .endc

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from cedro_meas.edges import crossings, periods
-from cedro_meas.equation import charge_capacitance, equation_error_pct, equation_period
+from cedro_meas.equation import charge_capacitance, equation_error_pct, equation_period, node_capacitance
 from cedro_meas.waveform import MeasurementError, read_wrdata
 
 RATIO = 0.4
@@ -89,6 +89,36 @@ def ramp_rc(data, start, stop, supply, resistance):
     return float(np.mean(values))
 
 
+def read_numbers(folder, name, columns):
+    """Rows of numbers that the deck's control block wrote with echo."""
+    path = os.path.join(folder, name)
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not rows or any(len(row) != columns for row in rows):
+        raise MeasurementError(f"{path}: expected rows of {columns} numbers")
+    try:
+        return np.array([[float(field) for field in row] for row in rows])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+
+
+def copy_capacitance(folder, supply):
+    """Ct of the held copy of the timing node, from its small-signal capacitance at five levels."""
+    table = read_numbers(folder, "node.data", 2)
+    return node_capacitance(table[:, 0], table[:, 1], supply, RATIO)
+
+
+def copy_delay(folder):
+    """cmp1's delay in the held copy, for a ramp at the nominal slope."""
+    delay = float(read_numbers(folder, "delay.data", 1)[0, 0])
+    if not 0 < delay < 50e-9:
+        raise MeasurementError(f"cmp1 delay of {delay:.3g} s in the copy")
+    return delay
+
+
 def copy_resistance(data, supply):
     """The charging resistor of this corner, from the bench copy held at 0.4 vdd."""
     return (1 - RATIO) * supply / abs(float(np.mean(data["i(vforce)"])))
@@ -145,21 +175,24 @@ def osc():
     period = float(np.mean(periods(running)))
     period_held = float(np.mean(periods(holding)))
     resistance = copy_resistance(data, supply)
+    capacitance = copy_capacitance(folder, supply)
+    delay = copy_delay(folder)
     tau = ramp_rc(data, running[0], running[-1], supply, resistance)
-    tau_held = ramp_rc(data, holding[0], holding[-1], supply, resistance)
-    delay = loop_delay(data, holding[0], holding[-1])
+    loop = loop_delay(data, holding[0], holding[-1])
     current = -mean_between(data, "i(vsupply)", running[0], running[-1])
 
     figures = {
         "freq_mhz": 1e-6 / period,
         "idd_ua": 1e6 * current,
-        "equation_error_pct": equation_error_pct(period, equation_period(tau, RATIO)),
-        "held_equation_error_pct": equation_error_pct(period_held, equation_period(tau_held, RATIO, delay)),
+        "equation_error_pct": equation_error_pct(period, equation_period(resistance * capacitance, RATIO)),
+        "held_equation_error_pct": equation_error_pct(period_held, equation_period(resistance * capacitance, RATIO, delay)),
         "held_freq_mhz": 1e-6 / period_held,
-        "delay_ns": 1e9 * delay,
+        "cmp1_delay_ns": 1e9 * delay,
+        "loop_delay_ns": 1e9 * loop,
         "final_error_mv": 1e3 * final_error(data, running[0], running[-1]),
         "resistance_kohm": 1e-3 * resistance,
-        "ct_ff": 1e15 * tau / resistance,
+        "ct_ff": 1e15 * capacitance,
+        "ramp_ct_ff": 1e15 * tau / resistance,
         "vint_v": mean_between(data, "v(x1.vint)", running[0], running[-1]),
         "vth_ratio": mean_between(data, "v(x1.vth)", running[0], running[-1]) / supply,
     }
@@ -250,8 +283,7 @@ def startup():
     if len(spans) < MEASURE_PERIODS + 1:
         raise MeasurementError(f"{len(spans)} periods after the supply reached 1.62 V")
     settled = float(np.mean(spans[-MEASURE_PERIODS:]))
-    resistance = copy_resistance(data, supply)
-    expected = equation_period(ramp_rc(data, edges[-MEASURE_PERIODS - 1], edges[-1], supply, resistance), RATIO)
+    expected = equation_period(copy_resistance(data, supply) * copy_capacitance(folder, supply), RATIO)
     outside = np.nonzero((np.abs(spans / settled - 1.0) > 0.02) | (np.abs(spans / expected - 1.0) > 0.02))[0]
     if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
         settle = time[-1] - reached

@@ -150,20 +150,28 @@ a row says otherwise, and the runs that made them are named in the table.
        vdd), which fails the row at every corner: 1020 us or more at tt and
        slow_cold, and 20.3 us for the 10 us ramp at fast_hot.
    * - R16
-     - The period equation takes Ct from the charge that R delivered in the
-       ramp being judged, so R cancels and a wrong R or Ct is not seen.
+     - The period equation took Ct from the charge that R delivered in the
+       ramp being judged, so R cancelled and a wrong R or Ct was not seen.
      - minor
-     - Not repaired yet. R comes from the bench copy of the resistor, but
-       Ct and the held delay still come from the judged waveform. It is
-       listed in ``signoff/pending``.
-     - equation_running and equation_held (stretch rows) keep their old
-       meaning.
+     - The osc and startup benches hold a copy of the core and cmp2 in
+       state A on a steady supply (``benches/timing_copy.inc``). Small-signal
+       runs at five levels from 0 to 0.4 vdd give C(v) of the timing node,
+       and Ct is the value that gives the same ramp time through R. R comes
+       from the bench copy of the resistor, and the held equation adds twice
+       cmp1's delay, measured on the same copy with a ramp at the nominal
+       slope.
+     - equation_running and equation_held (stretch rows). At tt the copy gave
+       Ct = 1011.3 fF against 1016.0 fF from the ramp charge, an equation
+       error of +0.87% running, and a cmp1 delay of 3.28 ns against a loop
+       delay of 4.39 ns, so the held error is +2.76%, the latch's own
+       1.1 ns twice (``signoff sim signoff/cedro.toml osc --corner tt``,
+       schematic). Unit tests show that a wrong R or Ct moves the figure.
    * - R17
      - startup_settle compared the clock with its own settled period, so a
        lock at a wrong frequency passed.
      - serious
      - Every period after the settling time must also lie within 2% of the
-       period equation, with R from a copy of the resistor in the bench.
+       period equation, with R and Ct from the copies of R16.
        A settled period off the equation makes the figure the whole run.
      - startup_settle at every corner, and the same bench after 2 us at
        each of 1.0, 1.2 and 1.4 V (row startup_plateau at tt and

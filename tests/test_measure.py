@@ -5,7 +5,7 @@ import pytest
 
 from cedro_meas import (
     MeasurementError, accumulated_jitter, charge_capacitance, crossings, duty, equation_error_pct, equation_period,
-    frequency, jitter_slope, period_jitter, periods, ramp_time_constant, read_wrdata, worst,
+    frequency, jitter_slope, node_capacitance, period_jitter, periods, ramp_time_constant, read_wrdata, worst,
 )
 
 PERIOD = 125e-9
@@ -148,6 +148,33 @@ def test_equation_period_and_error_sign():
     assert equation_period(122e-9, delay=4e-9) == pytest.approx(expected + 8e-9)
     assert equation_error_pct(1.01 * expected, expected) == pytest.approx(1.0)
     assert equation_error_pct(0.99 * expected, expected) == pytest.approx(-1.0)
+
+
+
+def test_node_capacitance_of_a_constant_node():
+    levels = np.linspace(0.0, 0.72, 5)
+    assert node_capacitance(levels, np.full(5, 1.02e-12), 1.8) == pytest.approx(1.02e-12, rel=1e-3)
+
+
+def test_node_capacitance_weights_the_low_levels_less():
+    levels = np.linspace(0.0, 0.72, 5)
+    falling = np.linspace(1.1e-12, 0.9e-12, 5)
+    value = node_capacitance(levels, falling, 1.8)
+    assert 0.9e-12 < value < 1.0e-12
+
+
+def test_node_capacitance_refuses_bad_tables():
+    with pytest.raises(MeasurementError):
+        node_capacitance([0.0, 0.36, 0.72], [1e-12, -1e-12, 1e-12], 1.8)
+    with pytest.raises(MeasurementError):
+        node_capacitance([0.0, 0.36, 0.5], [1e-12, 1e-12, 1e-12], 1.8)
+
+
+def test_a_wrong_resistor_or_capacitor_moves_the_equation_error():
+    measured = equation_period(120e3 * 1.02e-12)
+    assert equation_error_pct(measured, equation_period(120e3 * 1.02e-12)) == pytest.approx(0.0, abs=1e-9)
+    assert equation_error_pct(measured, equation_period(132e3 * 1.02e-12)) == pytest.approx(-9.09, abs=0.01)
+    assert equation_error_pct(measured, equation_period(120e3 * 0.918e-12)) == pytest.approx(11.11, abs=0.01)
 
 
 # FILES

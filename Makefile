@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
 
-.PHONY: sim test pytest signoff blocks clean
+.PHONY: sim test pytest signoff blocks clean layout layout_png
 
 sim:
 	signoff sim signoff/cedro.toml osc --corner tt
@@ -15,7 +15,7 @@ pytest:
 
 # Both configurations run whole and side by side. The verdicts are checked
 # after the pending list is printed, so that a failed run still shows it.
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & \
@@ -35,6 +35,17 @@ signoff:
 
 clean:
 	rm -rf build
+
+# The timing core's layout from the kit's device generators, and its picture for the README
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cedro_core.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -n 20 build/layout.log; exit 1; }
+	@grep -i "error" build/layout.log && exit 1 || true
+
+layout_png: layout
+	klayout -zz -r layout/cedro_core_png.py -rd gds=build/layout/cedro_core.gds -rd png=doc/cedro_core_layout.png
 
 # Block design benches at tt, read by hand from their printed figures.
 BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integrator

@@ -7,5 +7,7 @@ CEDRO oscillator around the timing core, integrator running and then held
 .include circuits/cedro_integrator.sp
 .include circuits/cedro_logic.sp
 .include circuits/cedro.sp
+* The resistor copy in the stimulus is the schematic ramp block, which the extracted core no longer carries
+.include circuits/cedro_ramp.sp
 .include benches/osc_stimulus.inc
 .end

@@ -16,9 +16,9 @@ set inverter_pw 0.84
 # PASSIVE UNITS
 # Four timing capacitor units a side, the sampling capacitors and eight resistor segments a side,
 # as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
-set timing_w 9.08
+set timing_w 8.70
 set sampling_w 9.8
-set resistor_l 29.0
+set resistor_l 30.7
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -95,7 +95,7 @@ set pfet_top [expr {$nwell_bottom + 4.9}]
 set rail_vdd [expr {$pfet_top + 5.3}]
 set ring_top [expr {$rail_vdd + 1.6}]
 set block_top [expr {$ring_top + 1.8}]
-set block_bottom -2.8
+set block_bottom -4.2
 array set rail [list vss $rail_vss vdd $rail_vdd]
 proc track_y {channel index} {
     set base [dict get [list c0 0.9 c1 $::gate_channel c2 [expr {$::pfet_top + 0.8}]] $channel]
@@ -229,7 +229,7 @@ proc switch_block {side origin sign} {
     set ::frame [list $origin $sign]
     set s $side
     set cap cap$s; set top top$s; set rst rst$s; set tr tr$s; set trn tr${s}n; set x x$s; set xn x${s}n; set sel sel$s; set seln sel${s}n
-    channels $s [list c0 [list $cap $top sum ramp $trn $xn $seln] \
+    channels $s [list c0 [list $cap $top sum $xn $seln $trn ramp] \
                       c1 [list $rst $trn $tr $x $sel $xn $seln] \
                       c2 [list $top sum $cap ramp $trn $xn $seln]]
 
@@ -277,8 +277,16 @@ proc switch_block {side origin sign} {
     set xr 1.2
     foreach net [list $trn $xn $seln] {riser $net $xr c0 c1 c2; set xr [expr {$xr + 0.8}]}
     foreach net [list $cap $top] {riser $net $xr c0 c2 $::block_top; set ::riser($net) [X $xr]; set xr [expr {$xr + 0.8}]}
-    foreach net {sum ramp} {riser $net $xr c0 c2 $::block_bottom; lappend ::riser($net) [X $xr]; set xr [expr {$xr + 0.8}]}
-    foreach net [list $rst $tr $x $sel] {riser $net $xr c1 $::block_bottom; set ::port($net) [list [X $xr] $::block_bottom]; set xr [expr {$xr + 0.8}]}
+    foreach net [list sum $rst $tr $x $sel ramp] {
+        if {$net in {sum ramp}} {
+            riser $net $xr c0 c2 $::block_bottom
+            lappend ::riser($net) [X $xr]
+        } else {
+            riser $net $xr c1 $::block_bottom
+            set ::port($net) [list [X $xr] $::block_bottom]
+        }
+        set xr [expr {$xr + 0.8}]
+    }
 
     draw_tracks
     substrate_ring 0 $width
@@ -292,7 +300,7 @@ proc switch_block {side origin sign} {
 proc comparator {origin} {
     set ::frame [list $origin 1]
     channels cmp {c0 {diode first second out} \
-                  c1 {diode first second ramp vth pbias} \
+                  c1 {diode first second ramp pbias vth} \
                   c2 {tail second out diode first}}
 
     mos mirror nfet_01v8 4.6 1.5 1 4
@@ -355,7 +363,8 @@ set row_right [expr {$cmp_origin + [comparator $cmp_origin] + 1.0 + $side_width}
 switch_block b $row_right -1
 hwire m1 $rail_vss 0 $row_right 0.5
 hwire m1 $rail_vdd 0 $row_right 0.5
-foreach net {sum ramp} y {-1.0 -1.7} {
+# The two lines are kept apart, since sum's transfers would couple into the comparator's input
+foreach net {ramp sum} y {-1.2 -3.4} {
     hwire m2 $y [tcl::mathfunc::min {*}$riser($net)] [tcl::mathfunc::max {*}$riser($net)] 0.3
     foreach x $riser($net) {via via2 $x $y}
 }
@@ -366,7 +375,7 @@ foreach net {sum ramp} y {-1.0 -1.7} {
 # Each side's units meet on two m3 tracks, one in each channel, joined by its own riser at the edge.
 set center [expr {$row_right / 2.0}]
 set column 12.6
-set rows [list [expr {$block_top + 9.4}] [expr {$block_top + 20.8}]]
+set rows [list [expr {$block_top + 10.0}] [expr {$block_top + 21.4}]]
 proc column_x {c} {return [expr {$::center + ($c - 1.5) * $::column}]}
 
 proc mim {name w c r} {
@@ -394,9 +403,9 @@ mim dummy_a $timing_w -1 1
 mim dummy_b $timing_w 4 1
 
 set bottom_outer [expr {$block_top + 1.8}]
-set bottom_inner [expr {$block_top + 2.8}]
+set bottom_inner [expr {$block_top + 3.4}]
 set top_inner [expr {[lindex $rows 1] + 6.5}]
-set top_outer [expr {[lindex $rows 1] + 7.5}]
+set top_outer [expr {[lindex $rows 1] + 8.1}]
 set riser_a $riser(capa)
 set riser_b $riser(capb)
 foreach c {0 3} {plate_to timing_1_$c $top_outer; plate_to timing_0_$c $bottom_outer}
@@ -428,7 +437,7 @@ foreach side {a b} {
 # CHARGING RESISTORS
 # Sixteen equal segments in one array, A B B A A B B A B A A B B A A B between two dummies. The
 # pattern is its own mirror image with A and B exchanged, so both sides share one centroid.
-set vdd_y [expr {[lindex $rows 1] + 9.0}]
+set vdd_y [expr {[lindex $rows 1] + 9.6}]
 set ring_bottom [expr {$vdd_y + 2.4}]
 set resistor_y [expr {$ring_bottom + $resistor_l / 2.0 + 2.645}]
 place resistors sky130_fd_pr__res_high_po_0p69 $center $resistor_y w 0.69 l $resistor_l nx 18 guard 1 viagl 100 viagr 100
@@ -503,8 +512,8 @@ label_port vdd m3 $left_vdd 40.0
 label_port vss m3 $left_vss 40.0
 foreach net {pbias vth} {label_port $net m3 {*}$port($net)}
 label_port cmp m3 {*}$port(out)
-label_port sum m2 $center -1.0
-label_port ramp m2 $center -1.7
+label_port sum m2 $center -3.4
+label_port ramp m2 $center -1.2
 foreach net {rsta rstb sela selb tra trb xa xb} {label_port $net m3 {*}$port($net)}
 # The timing nodes are probed by the oscillator bench
 label_net capa m3 $riser_a 40.0

@@ -1,5 +1,7 @@
 CEDRO phase noise estimate from .noise of cmp1, the timing resistor and the threshold network
 .options sparse
+.include circuits/cedro_cmp.sp
+.include circuits/cedro_ramp.sp
 
 * CMP1 AT ITS TRIP POINT
 * A 1 GOhm and 1 F low-pass from the output to inn holds the comparator

@@ -2,6 +2,7 @@ CEDRO recovery from a forced start
 .include circuits/cedro_integrator.sp
 .include circuits/cedro_core.sp
 .include circuits/cedro.sp
+.include circuits/cedro_ramp.sp
 .param rail=0 dead=0
 
 * The supply is up at the first step and vint starts at 0 or at vdd, with

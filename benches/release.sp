@@ -2,6 +2,7 @@ CEDRO hold released a few nanoseconds after a toggle
 .include circuits/cedro_integrator.sp
 .include circuits/cedro_core.sp
 .include circuits/cedro.sp
+.include circuits/cedro_ramp.sp
 .param lag=5n
 
 * SUPPLY

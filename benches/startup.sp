@@ -2,6 +2,7 @@ CEDRO start-up from a 10 us supply ramp, straight or with low plateaus
 .include circuits/cedro_integrator.sp
 .include circuits/cedro_core.sp
 .include circuits/cedro.sp
+.include circuits/cedro_ramp.sp
 
 .param plateau=0
 

@@ -55,7 +55,7 @@ layout_png: layout
 	klayout -zz -r layout/cedro_core_png.py -rd gds=build/layout/cedro_core.gds -rd png=doc/cedro_core_layout.png
 
 # Block design benches at tt, read by hand from their printed figures.
-BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integrator
+BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integrator chopcharge otacurrent
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$bench --corner tt -j 1 || exit 1; done
 

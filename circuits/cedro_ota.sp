@@ -1,13 +1,11 @@
 .subckt cedro_ota vdd vss inp inn out chop pbias
 
 * LOCAL BIAS
-* Near 1.9 uA a branch, so that 31 of the 35 uA reach the signal path.
-* The lvt diode runs at a third of the first cut's density, so every lvt mirror from ptail keeps
-* its saturation voltage near 0.15 V at ff, 85 C and 1.62 V, where vint = 1.3 V leaves 0.32 V.
-xmb1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tail and the output load run from a wide lvt diode, so their saturation voltage stays near 0.1 V at 1.62 V and 0 C.
+xmb1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb3 ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmb4 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * CHOP PHASES
 * The input switches break before they make. With chopb from one inverter, the switches of both
@@ -46,15 +44,15 @@ xsi4n inp phb gatea vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsi4p inp phbn gatea vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST STAGE
-* 3 uA a side. The pair is in weak inversion, so its gain does not need the current.
+xmt1 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * wells on the tail to avoid body effect in the 0.27 V headroom
-xmt1 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xmt2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xm1a draina gatea tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l=2 halves the pair's gds against l=1
-xm1b drainb gateb tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* short mirror, so its pole sits well above the loop's unity gain
-xm2a draina mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2b drainb mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The input gates swap between sum and vref at every chop and carry their charge with them.
+* At w=16 l=2 this moved the held sample by 1.9 mV between 1.62 V and 1.98 V, at w=8 l=1 by 0.6 mV.
+xm1a draina gatea tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1b drainb gateb tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2a draina mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2b drainb mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MIRROR CHOPPER
 * pha: side a is the diode and side b drives the second stage
@@ -68,18 +66,13 @@ xsm4n draina phb stage1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xsm4p draina phbn stage1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-* The nfets run at the mirror's current density (each is two mirror units), so stage1 sits at the
-* diode voltage. Any other density leaves an offset that chopping cannot remove, because it is
-* the same in both states. Near 0.1 V of saturation voltage keeps them saturated at vint = 0.3 V.
-xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm3d out stage1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 25 uA, since R3's 540 kOhm path to vth, not the devices, loads vint most
-xm4a out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=74 l=4 ad=21.46 as=21.46 pd=148.58 ps=148.58
-xm4b out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=74 l=4 ad=21.46 as=21.46 pd=148.58 ps=148.58
-xm4c out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=74 l=4 ad=21.46 as=21.46 pd=148.58 ps=148.58
-xm4d out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=74 l=4 ad=21.46 as=21.46 pd=148.58 ps=148.58
+* three mirror units at the mirror's current density, so stage1 sits at the diode voltage
+xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4a out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4b out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4c out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * COMPENSATION
 xrz stage1 zero vss sky130_fd_pr__res_high_po w=0.69 l=43 $ near 20 kOhm, puts the zero in the left half plane

@@ -2,19 +2,18 @@
 
 * TIMING CAPACITORS
 * c0 is the top plate (capm) and c1 the bottom plate (met3), kept on vss
-* Four units a side, drawn in a common-centroid array. Four 9.52 um units would give the 750 fF
-* of the former 19.2 um plate, which brought the loaded node with Cs to 1.02 pF. The drawn core adds
-* about 70 fF of wiring and plate-edge capacitance to each timing node, 24 fF to its Cs plate and
-* 27 fF to the comparator input, so the units are trimmed to 8.70 um (627 fF at tt) to centre the
-* extracted core at 8.0 MHz.
-xca1 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xca2 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xca3 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xca4 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xcb1 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xcb2 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xcb3 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xcb4 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* Four units a side, drawn in a common-centroid array. Four 9.7 um units bring the loaded node with
+* Cs to about 1.02 pF in the schematic. The drawn core adds about 70 fF of wiring and plate-edge
+* capacitance to each timing node, so the extracted core runs slow until that capacitance is taken
+* out of the layout or the units.
+xca1 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca2 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca3 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca4 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb1 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb2 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb3 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb4 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
 * CHARGING RESISTORS
 * Eight segments a side of the kit's 0.69 um bar, which is the width its generator draws and

@@ -176,3 +176,33 @@ a row says otherwise, and the runs that made them are named in the table.
      - startup_settle at every corner, and the same bench after 2 us at
        each of 1.0, 1.2 and 1.4 V (row startup_plateau at tt and
        slow_cold).
+   * - R18
+     - The NMOS track switch had 0.15 V of overdrive at 1.62 V, so its
+       Ron Cs lag grew from 117 to 190 ps and set most of the mean supply
+       shift (-0.168% of -0.163% at tt).
+     - serious
+     - Designed but not yet in the circuit. An nfet_01v8_lvt w=5 track
+       switch, with its channel charge returned by two small MIM capacitors
+       driven from tra and a delayed copy, gave a lag of 90, 67 and 54 ps at
+       1.62, 1.8 and 1.98 V and a supply shift of -0.027% and +0.009% at
+       tt, -0.020% and +0.001% at slow_cold and -0.045% and +0.071% at
+       fast_hot, but -0.241% at 1.62 V in mismatch draw 7 of 8
+       (``signoff sim signoff/cedro.toml supply --corner C``, schematic).
+       It changes the drawn sampling network, so it lands with the redrawn
+       core.
+     - supply bench at every corner and over mismatch draws. Listed in
+       ``signoff/pending``.
+   * - R19
+     - Charge that the input chopper moved onto sum at each chop set the
+       mismatch spread of the supply shift.
+     - serious
+     - The cause was overlapping chop phases: chopb lagged chop by about
+       90 ps, so all four nfet input switches conducted at each rising chop
+       and pumped charge from sum into vref. ``cedro_ota`` now makes
+       non-overlapping phases locally. The net charge a period at tt fell
+       from -0.199 to -0.0002 fC, and its change from 1.62 to 1.98 V from
+       -0.140 to +0.027 fC.
+     - chopcharge block bench at tt (``signoff sim
+       benches/blocks/blocks.toml chopcharge --corner tt``, schematic), and
+       supply_shift_mismatch. The 30-draw run (``make mismatch``) has not
+       been made on this circuit.

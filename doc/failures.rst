@@ -196,3 +196,63 @@ as a failure of the bench.
 
 Fix: a run with too few clock edges reports the whole run as its settling
 time (6.5 us), which misses the 5 us row.
+
+Chopper phases overlapped on the OTA inputs
+-------------------------------------------
+
+The OTA made chopb from chop with one inverter, about 90 ps late. During a
+rising chop every nfet input switch was on at once, and the edge moved about
+0.2 fC a period from sum into vref, growing by 0.14 fC from 1.62 to 1.98 V.
+In the chopcharge block bench a skew of 50, 100 and 200 ps moved 0.10, 0.29
+and 0.76 fC.
+
+Fix: local non-overlapping phases in ``cedro_ota``, so both choppers break
+before they make. The net charge a period at tt fell from -0.199 to
+-0.0002 fC at 1.8 V, and its change from 1.62 to 1.98 V from -0.140 to
++0.027 fC (``signoff sim benches/blocks/blocks.toml chopcharge --corner tt``,
+schematic).
+
+OTA redesign for 66 dB slowed the error feedback
+------------------------------------------------
+
+A redesign of the OTA for the 66 dB design target (a w=16 l=2 input pair at
+3 uA a side, a w=12 l=1.5 mirror, 25 uA in the output stage) gave 65.7 dB or
+more at every corner and crossing and 73 degrees or more of phase margin.
+Its loop's unity gain fell from 17.1 to 10.7 MHz at tt, and the ief bench at
+slow_cold then left 30.4% of the held shift after 30 cycles, against the 10%
+limit (``signoff sim signoff/cedro.toml ief --corner slow_cold``,
+schematic). The larger input gates also carry four times the charge that
+chopping moves between sum and vref.
+
+Fix: the former OTA stays, with only the non-overlapping chop phases added.
+The 66 dB target is listed in ``signoff/pending``.
+
+Passives sized under the wrong model set
+----------------------------------------
+
+The charging resistor segments were first sized against the PDK's ngspice
+model library. signoff simulates with the combined library, where eight
+29 um segments came out 5.4% low and the schematic core ran near 9.3 MHz.
+
+Fix: every passive is sized under the sign-off model set. Eight 30.7 um
+segments match the former w=1 l=368 bar within 0.1%.
+
+Extracted core slow, and the trim that centred it hurt the supply shift
+-----------------------------------------------------------------------
+
+The first drawn core ran at 7.09 MHz after extraction. Magic adds about
+8 fF of plate-edge capacitance to each MIM unit, and the wiring about 70 fF
+to each timing node in all, which is 12% of Ct against the 1.5% that the
+plan budgets for layout. Trimming the units to 8.70 um gave 8.02 MHz on the
+extracted core. With that extracted core in every whole-oscillator bench the
+supply bench gave -0.388% and +0.098% at tt, the 8 mismatch draws reached
+-0.507%, and one draw ran at 9.93 MHz
+(``signoff sim signoff/cedro.toml supply --corner tt``, extracted core). The
+extraction also shows 4.6 fF from each timing node to its Cs plate, 3.7 fF
+from sum to each Cs plate, 3.7 fF between capa and capb and 4.6 fF across
+cmp1's output inverter, whose delay grew from 3.3 to 5.2 ns at tt.
+
+Not fixed yet: the units are back at 9.52 um, so the schematic runs at
+8.0 MHz and the extracted core misses freq_extracted. The whole-oscillator
+configuration still simulates the schematic core. Both are listed in
+``signoff/pending``.

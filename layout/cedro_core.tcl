@@ -16,7 +16,7 @@ set inverter_pw 0.84
 # PASSIVE UNITS
 # Four timing capacitor units a side, the sampling capacitors and eight resistor segments a side,
 # as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
-set timing_w 8.70
+set timing_w 9.70
 set sampling_w 9.8
 set resistor_l 30.7
 

@@ -196,13 +196,13 @@ a row says otherwise, and the runs that made them are named in the table.
      - Charge that the input chopper moved onto sum at each chop set the
        mismatch spread of the supply shift.
      - serious
-     - The cause was overlapping chop phases: chopb lagged chop by about
-       90 ps, so all four nfet input switches conducted at each rising chop
-       and pumped charge from sum into vref. ``cedro_ota`` now makes
-       non-overlapping phases locally. The net charge a period at tt fell
-       from -0.199 to -0.0002 fC, and its change from 1.62 to 1.98 V from
-       -0.140 to +0.027 fC.
-     - chopcharge block bench at tt (``signoff sim
-       benches/blocks/blocks.toml chopcharge --corner tt``, schematic), and
-       supply_shift_mismatch. The 30-draw run (``make mismatch``) has not
-       been made on this circuit.
+     - Not repaired yet. The chopcharge block bench found overlapping chop
+       phases: chopb lagged chop by about 90 ps, so all four nfet input
+       switches conducted at each rising chop and pumped charge from sum
+       into vref. Non-overlapping phases cut the net charge a period at tt
+       from -0.199 to -0.0002 fC and its change over the supply from -0.140
+       to +0.027 fC, but made the supply shift at fast_hot worse (-0.226%
+       against -0.183%), so they are not in the circuit.
+     - chopcharge block bench (``signoff sim benches/blocks/blocks.toml
+       chopcharge --corner tt``, schematic), supply bench at fast_hot, and
+       supply_shift_mismatch. Listed in ``signoff/pending``.

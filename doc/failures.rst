@@ -206,11 +206,15 @@ rising chop every nfet input switch was on at once, and the edge moved about
 In the chopcharge block bench a skew of 50, 100 and 200 ps moved 0.10, 0.29
 and 0.76 fC.
 
-Fix: local non-overlapping phases in ``cedro_ota``, so both choppers break
-before they make. The net charge a period at tt fell from -0.199 to
--0.0002 fC at 1.8 V, and its change from 1.62 to 1.98 V from -0.140 to
-+0.027 fC (``signoff sim benches/blocks/blocks.toml chopcharge --corner tt``,
-schematic).
+Tried: local non-overlapping phases in ``cedro_ota``, so both choppers
+break before they make. On the chopcharge bench the net charge a period at
+tt fell from -0.199 to -0.0002 fC at 1.8 V, and its change from 1.62 to
+1.98 V from -0.140 to +0.027 fC (``signoff sim benches/blocks/blocks.toml
+chopcharge --corner tt``, schematic). On the whole oscillator, though, the
+supply bench at fast_hot moved from -0.183% and +0.150% to -0.226% and
++0.195% (``signoff sim signoff/cedro.toml supply --corner fast_hot``,
+schematic), so the phases are not in the circuit. Why a smaller charge on
+sum gives a larger shift is not known yet.
 
 OTA redesign for 66 dB slowed the error feedback
 ------------------------------------------------
@@ -224,8 +228,8 @@ limit (``signoff sim signoff/cedro.toml ief --corner slow_cold``,
 schematic). The larger input gates also carry four times the charge that
 chopping moves between sum and vref.
 
-Fix: the former OTA stays, with only the non-overlapping chop phases added.
-The 66 dB target is listed in ``signoff/pending``.
+Fix: the former OTA stays. The 66 dB target is listed in
+``signoff/pending``.
 
 Passives sized under the wrong model set
 ----------------------------------------
@@ -252,7 +256,14 @@ extraction also shows 4.6 fF from each timing node to its Cs plate, 3.7 fF
 from sum to each Cs plate, 3.7 fF between capa and capb and 4.6 fF across
 cmp1's output inverter, whose delay grew from 3.3 to 5.2 ns at tt.
 
-Not fixed yet: the units are back at 9.52 um, so the schematic runs at
-8.0 MHz and the extracted core misses freq_extracted. The whole-oscillator
-configuration still simulates the schematic core. Both are listed in
-``signoff/pending``.
+The drawn core's own devices in the schematic also cost margin. With the
+units at 9.7 um, eight 0.69 um resistor segments a side and no estimated
+wire loads, the schematic ran at 7.98 MHz at tt, but the clean-clone run on
+831efe1 missed supply_shift with -0.251% at fast_hot and -0.326% in mismatch
+sample 5 at tt. The cause is not isolated yet. The narrower resistor bar,
+with its own voltage coefficient and heads, is the first suspect.
+
+Not fixed yet: the schematic keeps its single plate, its w=1 bar and its
+estimated wire loads, so LVS of the drawn core fails and the extracted core
+misses freq_extracted (6.93 MHz). The whole-oscillator configuration still
+simulates the schematic core. All of it is listed in ``signoff/pending``.

@@ -103,53 +103,77 @@ and CPU time of each sign-off run, with its simulations, and their total.
 | `cedro_meas/` | measurement code: edges, periods, jitter, worst case, the period equation, and the bench post scripts |
 | `tests/` | unit tests of `cedro_meas` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
+| `layout/` | the Magic script of the timing core and its picture script |
+| `doc/` | design review, design failures, corner crossings, plots |
+
+## Timing core layout
+
+The timing core (`cedro_core`: cmp1, the multiplexer, the timing capacitors,
+the charging resistors, the reset switches and the sampling network) is drawn
+by one Magic Tcl script, `layout/cedro_core.tcl`, from the PDK's device
+generators. `make layout` writes `build/layout/cedro_core.gds` in about a
+second, and `signoff/cedro_core.toml` runs DRC, LVS and extraction
+(capacitance only) on it.
+
+![cedro_core layout](doc/cedro_core_layout.png)
+
+The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_png.py`).
+
+- Floorplan. Three blocks of switches and comparator sit along the bottom,
+  each a row of nfets and a row of pfets between metal 2 channels inside a
+  substrate guard ring. The A switches (reset switch in four fingers, track
+  switch, transfer gate, multiplexer gate and their inverters) are on the
+  left, the B switches mirror them on the right, and cmp1 sits between them
+  in its own guard ring.
+- Matching. cmp1's lvt input pair is interdigitated A B B A between dummies
+  in a separate n-well on its tail, and its nfet mirror the same way. The
+  eight timing capacitor units form two rows, A B B A over B A A B, closed by
+  the two sampling capacitors and two dummy units, so both sides share one
+  centroid and a half turn of the array maps A onto B with its wiring. The
+  two charging resistors are sixteen interleaved segments with a dummy at
+  each end. Extraction gives capa and capb the same wiring capacitance
+  (69.7 fF each).
+- Area: 10,149 um2 (about 99 um by 103 um), signoff's figure
+  cedro_core.area_um2.
+
+The drawn core does not match its schematic yet. It adds about 70 fF to
+each timing node, against the 1.5% of Ct that the plan allowed, so the
+extracted core runs slow, and with the drawn units and resistor segments in
+the schematic the whole oscillator missed the supply row. The schematic
+keeps its single plate, resistor bar and estimated wire loads, and the
+mismatch is listed in `signoff/pending` (`doc/failures.rst`).
 
 ## Notes
 
-- CPU time. One 8 us osc transient at tt takes 5.7 CPU minutes (339 s,
-  the deck of the CI run cut to 8 us and run with `/usr/bin/time` beside one
-  other run), against the 2 CPU minutes that were planned. The circuit has
-  about 390 MOS devices, 266 of them in the phase logic, and ngspice
-  evaluates every device at every Newton step, switching or not. That run
-  has 39,345 accepted and 12,175 rejected time points and 214,022 Newton
-  iterations, and spends 254 s of its 333 s in device evaluation. About a
-  third of the time points come from the 0.5 ns maximum step. A 1 ns step
-  breaks the result (short transfer pulses appear that a 0.5 ns run never
-  shows, and the period moves by several percent), so the step stays. The
-  rest cluster in the 5 to 10 ns after each toggle and each window edge,
-  where some 30 logic nodes switch in sequence. On a 3 us run, KLU, gear
-  integration and looser vntol and abstol gave no real gain, and device
-  bypass ran 1.5 times faster but moved the period by 0.5%.
-- CI time. The clean-clone run of `.ci/run` on commit 30de679 took 51 minutes
-  on 8 cores (360 CPU minutes), against the 30 minutes that CI aims at. The
-  leaner logic and the shorter benches cut it from 76 minutes. The supply
-  bench alone is 11 runs of 10.9 us (three corners and eight mismatch
-  samples), nearly half of the total. Fewer devices in the logic, or
-  schedules that follow each corner's period, are the next steps.
-- Supply rejection. The first circuit moved the frequency by -0.56% and
-  +0.45% at tt. Probe runs at fixed supplies split that into the gate
-  capacitance of cmp1's input pair on the timing node and the charge that the
-  OTA's chopped input gates carried onto sum, which offset the held sample
-  from vref by an amount that did not scale with vdd. A smaller cmp1 pair, a
-  smaller OTA pair and a doubled Cs and Ci brought it to the figures above
-  (`doc/failures.rst`).
+- CPU time. One 9 us osc transient at tt took 192 CPU seconds before KLU
+  (`signoff sim signoff/cedro.toml osc --corner tt` under `/usr/bin/time`,
+  alone on the machine), so an 8 us run takes about 2.8 CPU minutes against
+  the 2 that were planned. The 7.2 us release bench with KLU took 139 s.
+  ngspice evaluates all of the circuit's MOS devices at every Newton step,
+  and the phase logic holds about 280 of them. The 0.5 ns maximum step and
+  trtol=1 stay, because longer steps lost toggles (`doc/failures.rst`).
+  Every oscillator bench now uses KLU.
+- CI time. `make test` prints the wall and CPU time of each sign-off run.
+  CI_TIME_NOTE
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by
   the ramp slope at vref, two independent crossings make a period, and
   L = 10 log10(f0^3 sigma_T^2 / df^2). It ignores the suppression that the
   loop gives below its bandwidth, so it is pessimistic there.
-- The period equation uses R from a copy of the timing resistor held at
-  0.4 vdd in the same run, and Ct from the charge that R delivers during
-  each ramp divided by the voltage it moves the node. With the earlier w=12
-  cmp1 pair a fit of the ramp's time constant gave a Ct about 1.4% lower,
-  because the junctions and cmp1's gate make the node's capacitance fall as
-  the ramp rises. That comparison was not repeated with the w=3 pair.
-- The held equation adds twice the delay from a ramp crossing vth to the
-  end of that ramp, which is cmp1's delay plus the latch's.
+- The period equation takes R from a copy of the timing resistor held at
+  0.4 vdd, and Ct from a copy of the core and cmp2 held with capa active, by
+  small-signal runs at five levels from 0 to 0.4 vdd
+  (`benches/timing_copy.inc`). The held equation adds twice cmp1's delay,
+  measured on the same copy with a ramp at the nominal slope. The latch adds
+  about 1.1 ns to each half period beyond that, which shows in the held
+  figure.
+- Hold releases only while the capacitor in reset is marked done, so a
+  release never transfers a sample of a capacitor in reset (release bench).
 - Block design benches live in `benches/blocks/` with their own
   configuration, `benches/blocks/blocks.toml`, and run with `make blocks`.
-  They print figures that are read, not judged.
+  They print figures that are read, not judged. The crossings configuration
+  `benches/crossings/crossings.toml` judges them at the corner crossings
+  (`doc/crossings.rst`).
 - Packages: numpy, pytest and matplotlib from PyPI. The measurement code needs
   nothing beyond numpy, so scipy is not used.

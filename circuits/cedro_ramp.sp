@@ -2,9 +2,9 @@
 
 * TIMING CAPACITORS
 * c0 is the top plate (capm) and c1 the bottom plate (met3), kept on vss
-* 2 fF/um2 on (19.2+0.15)^2 gives 749 fF, trimmed so that the loaded node with Cs comes to 1.02 pF
-xca capa vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcb capb vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* 2 fF/um2 on (19.11+0.15)^2 gives 742 fF, trimmed so that the loaded node with Cs comes to 1.02 pF
+xca capa vss sky130_fd_pr__cap_mim_m3_1 w=19.11 l=19.11
+xcb capb vss sky130_fd_pr__cap_mim_m3_1 w=19.11 l=19.11
 
 * CHARGING RESISTORS
 * 325 ohm/sq over 368.35 squares plus the two heads gives 120 kOhm, with about 20 fF of poly at each end

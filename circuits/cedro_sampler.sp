@@ -5,6 +5,10 @@ xi1 tran tra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xj1 tran tra vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 trbn trb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xj2 trbn trb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi5 trad tran vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj5 trad tran vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi6 trbd trbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xj6 trbd trbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi3 xan xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xj3 xan xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi4 xbn xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,13 +24,18 @@ xcsb topb vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * TRACK SWITCHES
 * The track switch is an nfet alone. Near 0.4 vdd a pfet adds little conductance, and its channel charge moved the sample by 0.2% of vdd across the supply at ff and 85 C.
-xnta capa tra topa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xntb capb trb topb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* An lvt device keeps more overdrive at 1.62 V. At w=5 the growth of its lag at low supply (67 to 90 ps at tt) is best offset by its turn-off error across the corners. Wider switches lose at fast_hot, where the channel charge dominates.
+xnta capa tra topa vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xntb capb trb topb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* INJECTION DUMMIES
-* half-width shorted nfets, driven by the complement, take back the channel charge that the track nfet leaves on Cs
-xdta topa tran topa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdtb topb trbn topb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* INJECTION CANCELLATION
+* MIM capacitors rather than dummy switches return the channel charge, because their charge
+* scales exactly with vdd while a dummy's falls short by its threshold. The net 1.7 fF is below
+* the smallest MIM, so the one on tran is offset by one on a delayed copy of it.
+xcpa topa tran sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33
+xcpb topb trbn sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33
+xcna topa trad sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcnb topb trbd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * TRANSFER SWITCHES
 xnxa topa xa sum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -33,17 +33,7 @@ set num_threads=1
 option klu
 
 * NODE CAPACITANCE
-op
-let supply_level = v(node_supply)
-set supply = "$&supply_level"
-foreach fraction 0 0.1 0.2 0.3 0.4
-  let level = $fraction*$supply
-  set level_text = "$&level"
-  alter vnode dc = $&level
-  ac lin 1 1e7 1e7
-  let farads = -imag(i(vnode))/(2*pi*1e7)
-  echo "$level_text $&farads" >> node.data
-end
+.include benches/node_capacitance.inc
 
 save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) i(vforce)
 * Looser truncation control or a longer step let ngspice step across latch

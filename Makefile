@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
 
-.PHONY: sim test pytest signoff blocks crossings mismatch clean layout layout_png
+.PHONY: sim test pytest signoff blocks crossings mismatch clean layout layout_png supply_budget
 
 sim:
 	signoff sim signoff/cedro.toml osc --corner tt
@@ -67,3 +67,26 @@ crossings:
 # The supply bench over 30 seeded mismatch draws at tt, outside CI.
 mismatch:
 	signoff sim signoff/cedro.toml supply --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
+# The supply shift split into its terms at each corner and in the mismatch draw of the supply
+# bench at tt that lies furthest from zero, outside CI (doc/supply_budget.rst). signoff numbers
+# the draws from 1, so the probe runs every draw up to the chosen one. A supply bench run that
+# misses its row still gives its figures, so its exit status is ignored.
+BUDGET := build/budget
+BUDGET_JOBS ?= 2
+BUDGET_SUPPLIES := vdd=1.62,1.8,1.98
+supply_budget:
+	-signoff sim signoff/cedro.toml supply --corner tt --samples 8 -j $(BUDGET_JOBS) --out $(BUDGET)/supply_tt
+	-signoff sim signoff/cedro.toml supply --corner fast_hot,slow_cold --samples 0 -j $(BUDGET_JOBS) --out $(BUDGET)/supply_corners
+	signoff sim benches/probe/probe.toml supply_terms --corner tt,fast_hot,slow_cold --at $(BUDGET_SUPPLIES) \
+	  -j $(BUDGET_JOBS) --out $(BUDGET)/probe
+	sample=$$($(PYTHON) -m cedro_meas.terms worst $(BUDGET)/supply_tt tt) && \
+	signoff sim benches/probe/probe.toml supply_terms --corner tt --samples $$(( sample < 2 ? 2 : sample )) \
+	  --at $(BUDGET_SUPPLIES) -j $(BUDGET_JOBS) --out $(BUDGET)/probe_sample
+	@status=0; \
+	for corner in tt fast_hot slow_cold; do \
+	  echo "$$corner:"; $(PYTHON) -m cedro_meas.terms report $(BUDGET) $(BUDGET) $$corner || status=1; echo; \
+	done; \
+	sample=$$($(PYTHON) -m cedro_meas.terms worst $(BUDGET)/supply_tt tt); \
+	echo "tt, mismatch draw $$sample:"; $(PYTHON) -m cedro_meas.terms report $(BUDGET) $(BUDGET) tt $$sample || status=1; \
+	exit $$status

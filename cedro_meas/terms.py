@@ -47,6 +47,11 @@ TITLES = {
     "charge": "Charge onto sum",
     "vref": "vref away from 0.4 vdd",
 }
+SUMS = {
+    "total": "Total of the terms",
+    "split_change": "Change of the mean half period",
+    "measured": "Measured from clk",
+}
 RECORD_FIELDS = ["side", "chop", "supply", "reset_off", "start", "tau", "track_off", "next_reset_off",
                  "timing_at_off", "lag", "held", "sum_end", "vref_end"]
 
@@ -271,49 +276,69 @@ def run():
         "lag_mv": 1e3 * float(np.mean([record["lag"] for record in records])),
         "held_error_mv": 1e3 * float(np.mean([record["held"] - RATIO * record["supply"] for record in records])),
         "chop_phases": len(chops),
+        "analysis_s": analysis_time(folder),
     }
 
 
-def run_folders(folder):
-    """Probe run folders under a signoff sim output, by supply."""
-    found = {}
+def analysis_time(folder):
+    """CPU seconds of the transient, as ngspice's rusage printed them in the run's log."""
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        for line in handle:
+            if line.startswith("Total analysis time"):
+                return float(line.split("=")[1])
+    raise MeasurementError("no analysis time in run.log")
+
+
+def run_name(corner, supply=None, sample=None):
+    """The folder name that signoff sim gives one run."""
+    return corner + (f"_vdd_{supply:g}" if supply is not None else "") + (f"_sample_{sample}" if sample else "")
+
+
+def find_run(folder, name, wanted):
     for root, _, files in os.walk(folder):
-        if "terms.csv" in files:
-            match = re.search(r"vdd_([0-9.]+)", os.path.basename(root))
-            if match:
-                found[float(match.group(1))] = root
-    return found
+        if os.path.basename(root) == name and wanted in files:
+            return root
+    raise MeasurementError(f"no run {name} with {wanted} under {folder}")
 
 
 def supply_bench_shifts(folder):
     """shift_pct at 1.62 and 1.98 V, as the supply bench's post step printed them."""
+    with open(os.path.join(folder, "post.log")) as handle:
+        values = [float(line.split("=")[1]) for line in handle if line.startswith("shift_pct")]
+    if len(values) != 2:
+        raise MeasurementError(f"{folder}: no supply bench figures")
+    return dict(zip((1.62, 1.98), values))
+
+
+def worst_sample(folder, corner):
+    """The mismatch draw whose supply bench figure lies furthest from zero."""
+    found = {}
     for root, _, files in os.walk(folder):
-        if "post.log" in files:
-            with open(os.path.join(root, "post.log")) as handle:
-                values = [float(line.split("=")[1]) for line in handle if line.startswith("shift_pct")]
-            if len(values) == 2:
-                return dict(zip((1.62, 1.98), values))
-    raise MeasurementError(f"no supply bench figures under {folder}")
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", os.path.basename(root))
+        if match and "post.log" in files:
+            found[int(match.group(1))] = max(map(abs, supply_bench_shifts(root).values()))
+    if not found:
+        raise MeasurementError(f"no mismatch draws of {corner} under {folder}")
+    return max(found, key=found.get)
 
 
-def report(probe, bench=None, tolerance=0.01, agreement=0.03):
+def report(probe, bench, corner, sample=None, tolerance=0.01, agreement=0.03):
     """The table of shares, with the sum check and the supply bench beside it; 1 if a check fails."""
-    folders = run_folders(probe)
     runs = {}
-    for supply, folder in folders.items():
+    for supply in SUPPLIES:
+        folder = find_run(probe, run_name(corner, supply, sample), "terms.csv")
         records = read_records(os.path.join(folder, "terms.csv"))
         runs[supply] = (records, records[0]["clock_hz"])
+        print(f"{run_name(corner, supply, sample)}: {analysis_time(folder):.0f} s of transient analysis")
     table = shares(runs)
-    compared = supply_bench_shifts(bench) if bench else {}
+    compared = supply_bench_shifts(find_run(bench, run_name(corner, sample=sample), "post.log"))
 
     lines = ["| Term | " + " | ".join(f"{supply} V" for supply in table) + " |",
              "|---|" + "---|" * len(table)]
     for name in TERMS + ["total", "split_change", "measured"]:
-        title = TITLES.get(name, {"total": "Total of the terms", "split_change": "Change of the half period",
-                                  "measured": "Measured from clk"}[name])
+        title = (TITLES | SUMS)[name]
         lines.append(f"| {title} | " + " | ".join(f"{row[name]:+.3f}" for row in table.values()) + " |")
-    if compared:
-        lines.append("| Supply bench | " + " | ".join(f"{compared[supply]:+.3f}" for supply in table) + " |")
+    lines.append("| Supply bench | " + " | ".join(f"{compared[supply]:+.3f}" for supply in table) + " |")
     print("\n".join(lines))
 
     status = 0
@@ -321,7 +346,7 @@ def report(probe, bench=None, tolerance=0.01, agreement=0.03):
         if abs(row["total"] - row["measured"]) > tolerance:
             print(f"{supply} V: the terms add up to {row['total']:+.4f}%, clk gives {row['measured']:+.4f}%")
             status = 1
-        if compared and abs(row["measured"] - compared[supply]) > agreement:
+        if abs(row["measured"] - compared[supply]) > agreement:
             print(f"{supply} V: the probe gives {row['measured']:+.4f}%, the supply bench {compared[supply]:+.4f}%")
             status = 1
     return status
@@ -337,13 +362,21 @@ def main(argv):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    if len(argv) in (3, 4) and argv[1] == "report":
+    if len(argv) in (5, 6) and argv[1] == "report":
         try:
-            return report(argv[2], argv[3] if len(argv) == 4 else None)
+            return report(argv[2], argv[3], argv[4], int(argv[5]) if len(argv) == 6 else None)
         except (MeasurementError, OSError, ValueError) as error:
             print(f"supply_terms: {error}", file=sys.stderr)
             return 1
-    print("usage: python3 -m cedro_meas.terms run | report PROBE_FOLDER [SUPPLY_FOLDER]", file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "worst":
+        try:
+            print(worst_sample(argv[2], argv[3]))
+            return 0
+        except (MeasurementError, OSError, ValueError) as error:
+            print(f"supply_terms: {error}", file=sys.stderr)
+            return 1
+    print("usage: python3 -m cedro_meas.terms run | report PROBE_FOLDER SUPPLY_FOLDER CORNER [SAMPLE]"
+          " | worst SUPPLY_FOLDER CORNER", file=sys.stderr)
     return 2
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from cedro_meas.terms import (
-    LEVEL_TERMS, RATIO, SIDES, TERMS, fitted_start, half_periods, level_time, shares, split, turn_off,
+    LEVEL_TERMS, RATIO, SIDES, TERMS, fitted_start, half_periods, level_time, run_name, shares, split, turn_off, worst_sample,
 )
 from cedro_meas.waveform import MeasurementError
 
@@ -204,3 +204,20 @@ def test_shares_count_a_slower_ramp_in_the_swing_term():
 def test_shares_need_the_nominal_run():
     with pytest.raises(MeasurementError):
         shares({1.62: ([record_at(1.62)], 1.0)})
+
+
+def test_run_names_as_signoff_sim_gives_them():
+    assert run_name("tt", 1.8) == "tt_vdd_1.8"
+    assert run_name("slow_cold", 1.62, 5) == "slow_cold_vdd_1.62_sample_5"
+    assert run_name("tt", sample=3) == "tt_sample_3"
+    assert run_name("fast_hot") == "fast_hot"
+
+
+def test_worst_sample_is_furthest_from_zero(tmp_path):
+    for sample, shifts in ((1, (-0.12, 0.05)), (2, (-0.08, 0.21)), (3, (-0.19, 0.02))):
+        folder = tmp_path / "spec" / "supply" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"freq_mhz = 8.01\nshift_pct = {shifts[0]}\nshift_pct = {shifts[1]}\n")
+    assert worst_sample(tmp_path, "tt") == 2
+    with pytest.raises(MeasurementError):
+        worst_sample(tmp_path, "slow_cold")

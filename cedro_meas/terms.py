@@ -201,6 +201,25 @@ def mean_terms(records, tau):
     return {name: float(np.mean([terms[name] for terms in splits])) for name in splits[0]}
 
 
+def mean_errors(records, tau):
+    """Standard error of each term's mean and of the half period, from the spread of whole periods.
+
+    Whole periods are taken because the two capacitors and chop phases alternate, which would
+    otherwise count as noise.
+    """
+    splits = [split(record, tau) for record in records]
+    columns = {name: [terms[name] for terms in splits] for name in TERMS}
+    columns["half"] = [record["next_reset_off"] - record["reset_off"] for record in records]
+    errors = {}
+    for name, values in columns.items():
+        periods = np.asarray(values[:len(values) // 2 * 2]).reshape(-1, 2).mean(axis=1)
+        if len(periods) < 2:
+            errors[name] = math.nan
+            continue
+        errors[name] = float(np.std(periods, ddof=1) / math.sqrt(len(periods)))
+    return errors
+
+
 def half_period_mean(records):
     return float(np.mean([record["next_reset_off"] - record["reset_off"] for record in records]))
 
@@ -227,6 +246,7 @@ def shares(runs, nominal=NOMINAL):
     tau = float(np.mean([record["tau"] for record in base_records]))
     base = mean_terms(base_records, tau)
     base_half = half_period_mean(base_records)
+    base_errors = mean_errors(base_records, tau)
     table = {}
     for supply, (records, frequency) in sorted(runs.items()):
         if supply == nominal:
@@ -236,6 +256,9 @@ def shares(runs, nominal=NOMINAL):
         row["total"] = sum(row[name] for name in TERMS)
         row["split_change"] = -100.0 * (half_period_mean(records) - base_half) / base_half
         row["measured"] = 100.0 * (frequency / base_frequency - 1.0)
+        errors = mean_errors(records, tau)
+        row["error"] = {name: 100.0 * math.hypot(errors[name], base_errors[name]) / base_half for name in errors}
+        row["error"]["total"] = row["error"].pop("half")
         table[supply] = row
     return table
 
@@ -333,12 +356,13 @@ def report(probe, bench, corner, sample=None, tolerance=0.01, agreement=0.03):
     table = shares(runs)
     compared = supply_bench_shifts(find_run(bench, run_name(corner, sample=sample), "post.log"))
 
-    lines = ["| Term | " + " | ".join(f"{supply} V" for supply in table) + " |",
-             "|---|" + "---|" * len(table)]
+    lines = ["| Term | " + " | ".join(f"{supply} V | error" for supply in table) + " |",
+             "|---|" + "---|---|" * len(table)]
     for name in TERMS + ["total", "split_change", "measured"]:
-        title = (TITLES | SUMS)[name]
-        lines.append(f"| {title} | " + " | ".join(f"{row[name]:+.3f}" for row in table.values()) + " |")
-    lines.append("| Supply bench | " + " | ".join(f"{compared[supply]:+.3f}" for supply in table) + " |")
+        cells = [f"{row[name]:+.3f} | " + (f"{row['error'][name]:.3f}" if name in row["error"] else "")
+                 for row in table.values()]
+        lines.append(f"| {(TITLES | SUMS)[name]} | " + " | ".join(cells) + " |")
+    lines.append("| Supply bench | " + " | ".join(f"{compared[supply]:+.3f} | " for supply in table) + " |")
     print("\n".join(lines))
 
     status = 0

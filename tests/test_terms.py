@@ -221,3 +221,13 @@ def test_worst_sample_is_furthest_from_zero(tmp_path):
     assert worst_sample(tmp_path, "tt") == 2
     with pytest.raises(MeasurementError):
         worst_sample(tmp_path, "slow_cold")
+
+
+def test_errors_come_from_whole_periods():
+    records = []
+    for index in range(8):
+        record = record_at(1.8, lag=LAG + (0.1e-3 if index % 2 else -0.1e-3))
+        records.append(record)
+    table = shares({1.8: (records, 1.0), 1.62: (records, 1.0)})
+    assert table[1.62]["error"]["lag"] == pytest.approx(0.0, abs=1e-9)
+    assert table[1.62]["error"]["total"] == pytest.approx(0.0, abs=1e-9)

@@ -299,17 +299,7 @@ def run():
         "lag_mv": 1e3 * float(np.mean([record["lag"] for record in records])),
         "held_error_mv": 1e3 * float(np.mean([record["held"] - RATIO * record["supply"] for record in records])),
         "chop_phases": len(chops),
-        "analysis_s": analysis_time(folder),
     }
-
-
-def analysis_time(folder):
-    """CPU seconds of the transient, as ngspice's rusage printed them in the run's log."""
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        for line in handle:
-            if line.startswith("Total analysis time"):
-                return float(line.split("=")[1])
-    raise MeasurementError("no analysis time in run.log")
 
 
 def run_name(corner, supply=None, sample=None):
@@ -352,7 +342,6 @@ def report(probe, bench, corner, sample=None, tolerance=0.01, agreement=0.03):
         folder = find_run(probe, run_name(corner, supply, sample), "terms.csv")
         records = read_records(os.path.join(folder, "terms.csv"))
         runs[supply] = (records, records[0]["clock_hz"])
-        print(f"{run_name(corner, supply, sample)}: {analysis_time(folder):.0f} s of transient analysis")
     table = shares(runs)
     compared = supply_bench_shifts(find_run(bench, run_name(corner, sample=sample), "post.log"))
 

@@ -23,7 +23,6 @@ save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.xcore.xsampler.topa) v
 + @m.x1.xcore.xramp.xna.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.xramp.xnb.msky130_fd_pr__nfet_01v8[vth]
 + @m.x1.xcore.xsampler.xnta.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x1.xcore.xsampler.xntb.msky130_fd_pr__nfet_01v8_lvt[vth]
 tran 50p 6.8u 2.5u 0.5n
-rusage totaltime
 set wr_singlescale
 set wr_vecnames
 wrdata supply_terms.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.xcore.xsampler.topa)

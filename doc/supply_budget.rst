@@ -1,0 +1,272 @@
+Supply budget
+=============
+
+The loop makes the held copy of each ramp's end value equal to vref, so the
+half period follows 2 R Ct ln(1/(1 - 0.4)) whatever cmp1's delay. What the
+loop cannot see still moves the frequency with the supply: the time between
+the track switch opening and the ramp ending, the gap between the timing node
+and its held copy, the charge that reaches sum outside the transfer, and the
+ramp's own start and shape. We split the supply shift into these terms on the
+circuit of main at d4b095e (lvt track switch of design-review R18), as the
+project's supply budget. Every figure below is from the schematic.
+
+How the split is made
+---------------------
+
+The probe bench ``benches/probe/supply_terms.sp`` runs the whole oscillator at
+one fixed supply, with the same instances as the supply bench, so that a seed
+draws the same mismatch in both. The supply ramps to its value in 1 us, and the
+last 30 half periods before 6.8 us are measured, after at least 20 periods of
+settling at slow_cold. It uses KLU, trtol=1 and a 0.5 ns maximum step, as the
+supply bench does.
+
+Each half period runs from one reset switch turning off to the other's. A
+switch turns off where its gate falls to its own threshold above its source,
+read from the device's vth during the run. ``cedro_meas/terms.py`` splits each
+half period as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - How it is read
+   * - Skew
+     - the other reset switch turning off, less the track switch turning off
+   * - Track switch lag
+     - capa minus topa 0.5 ns before the track gate starts to fall
+   * - Track switch turn-off
+     - capa at turn-off, lag removed, less the held value at the start of its transfer
+   * - Ramp start
+     - start of the fitted ramp, less the reset switch turning off
+   * - R Ct with the supply and the swing
+     - ramp time to capa at turn-off, less that of an ideal ramp with the R Ct of the 1.8 V run
+   * - Integrator input error
+     - sum minus vref at the end of the transfer
+   * - Charge onto sum
+     - held value minus sum at the end of the transfer
+   * - vref away from 0.4 vdd
+     - vref minus 0.4 vdd at the end of the transfer
+
+The ramp is fitted with a straight line of log(vdd - v) between 0.1 and 0.35
+vdd. The voltage terms are added one by one to 0.4 vdd, and each is converted
+to the time it adds on the ideal ramp of the 1.8 V run. The terms therefore add
+up exactly to the half period, and the R Ct term also carries the resistor's and
+capacitor's change with the supply. A term's share is its change from the 1.8 V
+run, as a change of frequency in % of the 1.8 V half period. Two checks remain:
+the change of the half period against the clk frequency (within 0.01%), and
+the clk frequency against the supply bench at the same corner and draw (within
+0.03%).
+
+The error column is the standard error of the share from the spread of the 15
+whole periods at both supplies. Whole periods are used because the two
+capacitors and the two chop phases alternate.
+
+Results
+-------
+
+The mismatch draw is sample 7 of the 8 that CI runs at tt, the one whose supply
+bench figure lies furthest from zero (-0.243% at 1.62 V). The budget column is
+the plan's peak share for each source, whose rows group the measured terms as
+in the first column.
+
+Shares at 1.62 V, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - tt
+     - fast_hot
+     - slow_cold
+     - tt, draw 7
+   * - Skew
+     - 0.03
+     - -0.007
+     - -0.006
+     - -0.009
+     - -0.010
+   * - Track switch lag and turn-off
+     - 0.05
+     - -0.037, +0.005
+     - -0.031, -0.010
+     - -0.048, +0.021
+     - -0.038, +0.010
+   * - Ramp start
+     - 0.05
+     - +0.051
+     - +0.062
+     - +0.053
+     - +0.061
+   * - Integrator input error
+     - 0.04
+     - -0.018
+     - +0.001
+     - -0.027
+     - -0.075
+   * - Charge onto sum
+     - 0.03
+     - -0.010
+     - -0.021
+     - -0.006
+     - -0.168
+   * - R Ct with the swing, and vref
+     - 0.02
+     - +0.006, -0.013
+     - -0.015, -0.021
+     - +0.003, -0.007
+     - -0.010, -0.019
+   * - Margin
+     - 0.03
+     -
+     -
+     -
+     -
+   * - Total of the terms (error)
+     - 0.25
+     - -0.023 (0.006)
+     - -0.041 (0.013)
+     - -0.019 (0.006)
+     - -0.249 (0.009)
+   * - Measured from clk
+     -
+     - -0.022
+     - -0.044
+     - -0.020
+     - -0.255
+   * - Supply bench
+     -
+     - -0.026
+     - -0.054
+     - -0.021
+     - -0.243
+
+Shares at 1.98 V, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - tt
+     - fast_hot
+     - slow_cold
+     - tt, draw 7
+   * - Skew
+     - 0.03
+     - +0.004
+     - +0.004
+     - +0.005
+     - +0.007
+   * - Track switch lag and turn-off
+     - 0.05
+     - +0.020, +0.002
+     - +0.018, +0.013
+     - +0.023, -0.008
+     - +0.020, +0.001
+   * - Ramp start
+     - 0.05
+     - -0.032
+     - -0.042
+     - -0.030
+     - -0.042
+   * - Integrator input error
+     - 0.04
+     - +0.004
+     - -0.010
+     - +0.011
+     - +0.013
+   * - Charge onto sum
+     - 0.03
+     - +0.020
+     - +0.058
+     - +0.005
+     - +0.068
+   * - R Ct with the swing, and vref
+     - 0.02
+     - -0.017, +0.014
+     - +0.002, +0.026
+     - -0.018, +0.009
+     - -0.011, +0.017
+   * - Margin
+     - 0.03
+     -
+     -
+     -
+     -
+   * - Total of the terms (error)
+     - 0.25
+     - +0.017 (0.006)
+     - +0.069 (0.011)
+     - -0.003 (0.005)
+     - +0.072 (0.007)
+   * - Measured from clk
+     -
+     - +0.018
+     - +0.070
+     - -0.003
+     - +0.071
+   * - Supply bench
+     -
+     - +0.010
+     - +0.060
+     - +0.003
+     - +0.069
+
+The errors of the single terms are 0.002% or less, except the charge onto sum
+(0.005 to 0.014%) and the integrator input error (up to 0.002%). The other
+seven draws agree with their supply bench runs within 0.012%, with totals
+between -0.034% and +0.022%.
+
+Runs
+----
+
+All shares come from these commands, which are the steps of
+``make supply_budget`` run by hand with ``-j 1`` so that two of them could
+share the two cores:
+
+* ``signoff sim benches/probe/probe.toml supply_terms --corner tt,fast_hot,slow_cold --at vdd=1.62,1.8,1.98 -j 1 --out build/budget/probe``
+* ``signoff sim benches/probe/probe.toml supply_terms --corner tt --samples 7 --at vdd=1.62,1.8,1.98 -j 2 --out build/budget/probe_sample``
+* ``signoff sim signoff/cedro.toml supply --corner tt --samples 8 -j 1 --out build/supply_mm``, moved to ``build/budget/supply_tt``
+* ``signoff sim signoff/cedro.toml supply --corner fast_hot,slow_cold --samples 0 -j 1 --out build/budget/supply_corners``
+* ``python3 -m cedro_meas.terms report build/budget build/budget CORNER [SAMPLE]`` for the tables
+
+The probe runs of the first command were made with a deck that also asked
+ngspice for its rusage, whose output never reached the run log, so their post
+step failed. That line was removed and the post step was run again on the
+same waveforms (``SIGNOFF_DIR=... python3 -m cedro_meas.terms run``).
+
+A probe run takes about 165 s of CPU time on average (4,926 s for the
+30 runs), and a supply bench run about 270 s. signoff numbers the draws from 1,
+so the draw costs 21 probe runs rather than 3.
+
+Notes
+-----
+
+* With the lvt track switch, no term of the track switch dominates any more.
+  At tt and 1.62 V the lag term fell from -0.119% to -0.037% and the turn-off
+  term from -0.049% to +0.005%, against the split of the first circuit in the
+  design review. The total at tt fell from -0.163% to -0.023%.
+* The ramp start is now the largest term at every corner without mismatch
+  (+0.051% at tt, +0.062% at fast_hot and +0.053% at slow_cold, at 1.62 V).
+  It is above its 0.05% budget at all three, and the track switch lag and the
+  vref term partly cancel it. The fitted ramp starts about 0.64 ns after the
+  reset switch turns off at tt and 1.8 V, and about 30 ps earlier at 1.62 V.
+  The timing node is pulled below 0 V as the reset switch turns off, most
+  likely by its channel charge, which scales with the gate drive. This was
+  inferred from the waveforms and not isolated.
+* At fast_hot and 1.98 V the charge onto sum is the largest term (+0.058%,
+  error 0.012%), above its 0.03% budget, and R Ct with the swing and vref
+  together reach -0.036% at 1.62 V against 0.02%.
+* In draw 7 the charge onto sum dominates (-0.168% at 1.62 V) and the
+  integrator input error follows (-0.075%), as in design-review R19. Held
+  minus sum at the end of a transfer is +8.4 mV with capb (chop low) and
+  -5.1 mV with capa (chop high) at 1.8 V, and +6.7 mV and -2.1 mV at 1.62 V.
+  Its mean therefore moves by 0.67 mV with the supply. Chop phase and
+  capacitor are tied in this circuit, so this split cannot tell the chopper's
+  charge from a mismatch of Cs.
+* Draw 7 sits at the limit: the terms add up to -0.249%, clk gives -0.255%
+  and the supply bench -0.243%. It misses the 0.20% design target, and the
+  corners without mismatch leave it most of the 0.25% budget.
+* Where the track switch is taken to turn off moves share between the skew and
+  the turn-off terms, but not their sum.

@@ -85,6 +85,7 @@ make sim         # the oscillator at tt, and its waveform plot doc/osc_tt.png
 make test        # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
 make crossings   # block benches and the supply bench at the corner crossings, outside CI
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
+make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs `signoff`, the project's

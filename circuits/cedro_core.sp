@@ -10,10 +10,4 @@ xcmp vdd vss ramp vth cmp pbias cedro_cmp
 * SAMPLING NETWORK
 xsampler vdd vss capa capb sum tra trb xa xb cedro_sampler
 
-* WIRE LOADS
-* Estimated until the core is drawn: each timing node runs from its resistor
-* and capacitor to the multiplexer and the sampler, about 60 um of metal.
-cwa capa vss 6f
-cwb capb vss 6f
-cwr ramp vss 4f
 .ends

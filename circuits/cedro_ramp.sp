@@ -2,14 +2,40 @@
 
 * TIMING CAPACITORS
 * c0 is the top plate (capm) and c1 the bottom plate (met3), kept on vss
-* 2 fF/um2 on (19.11+0.15)^2 gives 742 fF, trimmed so that the loaded node with Cs comes to 1.02 pF
-xca capa vss sky130_fd_pr__cap_mim_m3_1 w=19.11 l=19.11
-xcb capb vss sky130_fd_pr__cap_mim_m3_1 w=19.11 l=19.11
+* Four units a side, drawn in a common-centroid array. Four 9.7 um units bring the loaded node with
+* Cs to about 1.02 pF in the schematic. The drawn core adds about 70 fF of wiring and plate-edge
+* capacitance to each timing node, so the extracted core runs slow until that capacitance is taken
+* out of the layout or the units.
+xca1 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca2 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca3 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xca4 capa vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb1 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb2 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb3 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcb4 capb vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
 * CHARGING RESISTORS
-* 325 ohm/sq over 368.35 squares plus the two heads gives 120 kOhm, with about 20 fF of poly at each end
-xra vdd capa vss sky130_fd_pr__res_high_po w=1 l=368
-xrb vdd capb vss sky130_fd_pr__res_high_po w=1 l=368
+* Eight segments a side of the kit's 0.69 um bar, which is the width its generator draws and
+* extracts under its own model, interleaved with the other side's. Eight 30.7 um segments with
+* their heads give 120 kOhm at tt, within 0.1% of the former single w=1 l=368 bar, on less than
+* half its poly area.
+xra1 vdd ra1 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra4 ra3 ra4 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra5 ra4 ra5 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra6 ra5 ra6 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra7 ra6 ra7 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xra8 ra7 capa vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb1 vdd rb1 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xrb8 rb7 capb vss sky130_fd_pr__res_high_po_0p69 l=30.7
 
 * RESET SWITCHES
 * on resistance must stay under 0.1% of the resistor at slow_cold, since vdd*Ron/R is left as the ramp start

@@ -4,8 +4,8 @@
 # Widths in um. A switch of several fingers is drawn as that many equal devices side by side.
 set reset_w 10
 set reset_fingers 4
-set track_w 4
-set track_dummy_w 2
+set track_w 2.5
+set track_fingers 2
 set transfer_nw 0.5
 set transfer_pw 1
 set mux_nw 0.5
@@ -86,16 +86,21 @@ proc X {x} {lassign $::frame origin sign; return [expr {$origin + $sign * $x}]}
 
 # Rows shared by every block: vss rail, S/D channel, nfets, gate channel, pfets, S/D channel, vdd
 # rail. The gate channel and all above it move up with the tallest nfet finger.
-set tallest_nfet [expr {max($track_w, $track_dummy_w, $reset_w / double($reset_fingers), 2.25)}]
+set tallest_nfet [expr {max($track_w, $reset_w / double($reset_fingers), 2.25)}]
 set rail_vss 0
-set nfet_bottom 5.4
+set nfet_bottom 7.3
 set gate_channel [expr {$nfet_bottom + $tallest_nfet + 1.0}]
-set nwell_bottom [expr {$gate_channel + 5.2}]
+set nwell_bottom [expr {$gate_channel + 5.8}]
 set pfet_top [expr {$nwell_bottom + 4.9}]
-set rail_vdd [expr {$pfet_top + 5.3}]
+set rail_vdd [expr {$pfet_top + 8.4}]
 set ring_top [expr {$rail_vdd + 1.6}]
 set block_top [expr {$ring_top + 1.8}]
-set block_bottom -4.2
+set block_bottom -0.6
+
+# Lines under the block row, and the cancellation capacitors between the row and the array
+array set line {ramp -1.6 shield -2.4 sum -3.2}
+set jog [expr {$block_top + 0.8}]
+set cancel_y [expr {$block_top + 3.8}]
 array set rail [list vss $rail_vss vdd $rail_vdd]
 proc track_y {channel index} {
     set base [dict get [list c0 0.9 c1 $::gate_channel c2 [expr {$::pfet_top + 0.8}]] $channel]
@@ -222,16 +227,20 @@ proc well_ring {x1 x2 {top 0}} {
 }
 
 # SWITCH BLOCK
-# Reset switch, track switch and its dummy, transfer gate, the multiplexer's gate for this side
-# and the three inverters. Local x runs from the block's outer edge toward the comparator.
+# Reset switch, track switch, transfer gate, the multiplexer's gate for this side and the four
+# inverters. Local x runs from the block's outer edge toward the comparator.
+# sum, ramp and top rise straight from their own strips, so they have no channel track to run
+# beside another net. The free slots (-) in the channels keep the timing node, its sampling plate
+# and the two select drives apart.
 proc switch_block {side origin sign} {
-    global reset_w reset_fingers track_w track_dummy_w transfer_nw transfer_pw mux_nw mux_pw inverter_nw inverter_pw
+    global reset_w reset_fingers track_w track_fingers transfer_nw transfer_pw mux_nw mux_pw inverter_nw inverter_pw
     set ::frame [list $origin $sign]
     set s $side
-    set cap cap$s; set top top$s; set rst rst$s; set tr tr$s; set trn tr${s}n; set x x$s; set xn x${s}n; set sel sel$s; set seln sel${s}n
-    channels $s [list c0 [list $cap $top sum $xn $seln $trn ramp] \
-                      c1 [list $rst $trn $tr $x $sel $xn $seln] \
-                      c2 [list $top sum $cap ramp $trn $xn $seln]]
+    set cap cap$s; set top top$s; set rst rst$s; set tr tr$s; set trn tr${s}n; set trd tr${s}d
+    set x x$s; set xn x${s}n; set sel sel$s; set seln sel${s}n
+    channels $s [list c0 [list $seln $xn $trd $trn $cap $top - ramp - sum] \
+                      c1 [list $rst $x $xn $tr $trn - $sel $seln] \
+                      c2 [list sum ramp - $top - - $cap $trn $trd $xn - $seln]]
 
     set finger_w [expr {$reset_w / double($reset_fingers)}]
     for {set f 0} {$f < $reset_fingers} {incr f} {
@@ -239,30 +248,33 @@ proc switch_block {side origin sign} {
         if {$f % 2} {sd rst$s$f vss $cap} else {sd rst$s$f $cap vss}
         gate rst$s$f $rst
     }
-    set x0 [expr {1.6 + 1.5 * $reset_fingers + 0.3}]
-    mos track$s nfet_01v8 $x0 $track_w 0.15
-    sd track$s $cap $top
-    gate track$s $tr
-    mos dummy$s nfet_01v8 [expr {$x0 + 1.6}] $track_dummy_w 0.15
-    sd dummy$s $top $top
-    gate dummy$s $trn
 
-    set x1 [expr {$x0 + 3.2}]
+    # Track switch fingers face each other with top between them
+    set x0 [expr {1.6 + 1.5 * $reset_fingers + 0.3}]
+    for {set f 0} {$f < $track_fingers} {incr f} {
+        mos track$s$f nfet_01v8_lvt [expr {$x0 + 1.5 * $f}] $track_w 0.15
+        if {$f % 2} {sd track$s$f $top $cap} else {sd track$s$f $cap $top}
+        gate track$s$f $tr
+    }
+    set x0 [expr {$x0 + 0.75}]
+
+    set x1 [expr {$x0 + 3.1}]
     mos transfern$s nfet_01v8 $x1 $transfer_nw 0.15
     sd transfern$s $top sum
     gate transfern$s $x
     mos transferp$s pfet_01v8 $x1 $transfer_pw 0.15
     sd transferp$s $top sum
     gate transferp$s $xn
-    mos muxn$s nfet_01v8 [expr {$x1 + 1.6}] $mux_nw 0.15
+    set xm [expr {$x1 + 3.0}]
+    mos muxn$s nfet_01v8 $xm $mux_nw 0.15
     sd muxn$s $cap ramp
     gate muxn$s $sel
-    mos muxp$s pfet_01v8 [expr {$x1 + 1.6}] $mux_pw 0.15
+    mos muxp$s pfet_01v8 $xm $mux_pw 0.15
     sd muxp$s $cap ramp
     gate muxp$s $seln
 
-    set xi [expr {$x1 + 3.2}]
-    foreach input [list $tr $x $sel] output [list $trn $xn $seln] {
+    set xi [expr {$xm + 2.4}]
+    foreach input [list $tr $trn $x $sel] output [list $trn $trd $xn $seln] {
         mos inv${input}n nfet_01v8 $xi $inverter_nw 0.15
         sd inv${input}n $output vss
         gate inv${input}n $input
@@ -271,21 +283,35 @@ proc switch_block {side origin sign} {
         gate inv${input}p $input
         set xi [expr {$xi + 1.6}]
     }
-    set width [expr {$xi + 0.6}]
 
     # RISERS
-    set xr 1.2
-    foreach net [list $trn $xn $seln] {riser $net $xr c0 c1 c2; set xr [expr {$xr + 0.8}]}
-    foreach net [list $cap $top] {riser $net $xr c0 c2 $::block_top; set ::riser($net) [X $xr]; set xr [expr {$xr + 0.8}]}
-    foreach net [list sum $rst $tr $x $sel ramp] {
-        if {$net in {sum ramp}} {
-            riser $net $xr c0 c2 $::block_bottom
-            lappend ::riser($net) [X $xr]
-        } else {
+    # Logic ports end at the block's lower edge, above the ramp and sum lines
+    set half [expr {(0.15 + 0.29) / 2.0}]
+    riser $cap 1.2 c0 c2 $::block_top
+    set ::riser($cap) [X 1.2]
+    riser $top $x0 c0 c2 $::jog
+    set ::riser($top) [X $x0]
+    foreach net {sum ramp} xr [list [expr {$x1 + $half}] [expr {$xm + $half}]] {
+        riser $net $xr c0 c2 $::line($net)
+        lappend ::riser($net) [X $xr]
+    }
+    riser $trn [expr {$x0 + 1.1}] c0 c1 c2 $::cancel_y
+    riser $trd [expr {$xm + 1.3}] c0 c2 $::cancel_y
+    set ::cancel($s) [list [X [expr {$x0 + 1.1}]] [X [expr {$xm + 1.3}]]]
+    set xr [expr {$xi + 0.2}]
+    foreach net [list $xn $sel $seln] {
+        if {$net eq $sel} {
             riser $net $xr c1 $::block_bottom
             set ::port($net) [list [X $xr] $::block_bottom]
+        } else {
+            riser $net $xr c0 c1 c2
         }
         set xr [expr {$xr + 0.8}]
+    }
+    set width [expr {$xr - 0.4}]
+    foreach net [list $rst $tr $x] xr {2.0 2.8 3.6} {
+        riser $net $xr c1 $::block_bottom
+        set ::port($net) [list [X $xr] $::block_bottom]
     }
 
     draw_tracks
@@ -296,12 +322,14 @@ proc switch_block {side origin sign} {
 
 # COMPARATOR CMP1
 # The input pair is interdigitated A B B A between dummies, in its own well on the tail, beside the
-# nfet mirror it loads, which is interdigitated in the same way.
+# nfet mirror it loads, which is interdigitated in the same way. The output inverter's halves share
+# one x and its output rises from their drains, away from the second stage's line, to keep the
+# Miller coupling across the inverter low. ramp and vth run with pbias between them.
 proc comparator {origin} {
     set ::frame [list $origin 1]
-    channels cmp {c0 {diode first second out} \
-                  c1 {diode first second ramp pbias vth} \
-                  c2 {tail second out diode first}}
+    channels cmp {c0 {diode first - second - out} \
+                  c1 {ramp - diode first second pbias vth} \
+                  c2 {out first diode tail - second}}
 
     mos mirror nfet_01v8 4.6 1.5 1 4
     sd mirror diode vss first vss diode
@@ -323,37 +351,39 @@ proc comparator {origin} {
     gate pair ramp 1
     gate pair ramp 4
     gate pair vth 2 3
-    mos tail pfet_01v8 20.4 4 2 8
-    sd tail vdd tail vdd tail vdd tail vdd tail vdd
-    gate tail pbias
-    mos load pfet_01v8 37.9 4 2 6
-    sd load vdd second vdd second vdd second vdd
-    gate load pbias
-    mos outp pfet_01v8 46.4 1.68 0.15
+    mos outp pfet_01v8 11.2 1.68 0.15
     sd outp out vdd
     gate outp second
+    mos tail pfet_01v8 22.0 4 2 8
+    sd tail vdd tail vdd tail vdd tail vdd tail vdd
+    gate tail pbias
+    mos load pfet_01v8 39.5 4 2 6
+    sd load vdd second vdd second vdd second vdd
+    gate load pbias
 
     # The tail drains reach the pair's well rail beside its last strip
     set yt [reach c2 tail [X 7.6]]
     via via1 [X 7.6] $yt
     vwire m1 [X 7.6] $yt $tail_rail 0.23
 
-    riser diode 8.6 c0 c1 c2
-    riser first 9.4 c0 c1 c2
-    riser second 12.0 c0 c1 c2
-    foreach net {out vth pbias} xr {12.8 14.4 15.2} channel {c0 c1 c1} {
-        riser $net $xr $channel $::block_bottom
+    riser diode 7.8 c0 c1 c2
+    riser first 8.6 c0 c1 c2
+    riser second 13.6 c0 c1 c2
+    set out_x [expr {11.2 - (0.15 + 0.29) / 2.0}]
+    riser out $out_x c2 c0 $::block_bottom
+    set ::port(out) [list [X $out_x] $::block_bottom]
+    riser ramp 15.2 c1 $::line(ramp)
+    lappend ::riser(ramp) [X 15.2]
+    foreach net {pbias vth} xr {16.0 16.8} {
+        riser $net $xr c1 $::block_bottom
         set ::port($net) [list [X $xr] $::block_bottom]
     }
-    riser out 12.8 c2 $::block_bottom
-    riser ramp 13.6 c1 $::block_bottom
-    lappend ::riser(ramp) [X 13.6]
 
     draw_tracks
-    substrate_ring 0 48.6
+    substrate_ring 0 50.2
     well_ring 1.0 8.2 $tail_rail
-    well_ring 10.0 47.4
-    return 48.6
+    well_ring 10.0 49.0
+    return 50.2
 }
 
 # BLOCK ROW
@@ -363,10 +393,12 @@ set row_right [expr {$cmp_origin + [comparator $cmp_origin] + 1.0 + $side_width}
 switch_block b $row_right -1
 hwire m1 $rail_vss 0 $row_right 0.5
 hwire m1 $rail_vdd 0 $row_right 0.5
-# The two lines are kept apart, since sum's transfers would couple into the comparator's input
-foreach net {ramp sum} y {-1.2 -3.4} {
-    hwire m2 $y [tcl::mathfunc::min {*}$riser($net)] [tcl::mathfunc::max {*}$riser($net)] 0.3
-    foreach x $riser($net) {via via2 $x $y}
+
+# RAMP AND SUM LINES
+# The logic ports end above both lines, and a vss line runs between them.
+foreach net {ramp sum} {
+    hwire m2 $line($net) [tcl::mathfunc::min {*}$riser($net)] [tcl::mathfunc::max {*}$riser($net)] 0.3
+    foreach x $riser($net) {via via2 $x $line($net)}
 }
 
 # TIMING AND SAMPLING CAPACITORS
@@ -375,7 +407,7 @@ foreach net {ramp sum} y {-1.2 -3.4} {
 # Each side's units meet on two m3 tracks, one in each channel, joined by its own riser at the edge.
 set center [expr {$row_right / 2.0}]
 set column 12.6
-set rows [list [expr {$block_top + 10.0}] [expr {$block_top + 21.4}]]
+set rows [list [expr {$block_top + 14.4}] [expr {$block_top + 25.8}]]
 proc column_x {c} {return [expr {$::center + ($c - 1.5) * $::column}]}
 
 proc mim {name w c r} {
@@ -402,8 +434,8 @@ mim sampling_b $sampling_w 4 0
 mim dummy_a $timing_w -1 1
 mim dummy_b $timing_w 4 1
 
-set bottom_outer [expr {$block_top + 1.8}]
-set bottom_inner [expr {$block_top + 3.4}]
+set bottom_outer [expr {$block_top + 6.2}]
+set bottom_inner [expr {$block_top + 7.8}]
 set top_inner [expr {[lindex $rows 1] + 6.5}]
 set top_outer [expr {[lindex $rows 1] + 8.1}]
 set riser_a $riser(capa)
@@ -424,14 +456,17 @@ foreach name {dummy_a dummy_b} {
 }
 rect m3 [expr {[column_x -1] - 5.2}] [expr {[lindex $rows 0] - 5.1}] [expr {[column_x 4] + 6.6}] [expr {[lindex $rows 1] + 4.96}]
 
-# Sampling plates down to their side's track switch
-set jog [expr {$block_top + 0.8}]
+# Sampling plates down to their side's track switch, over the cancellation capacitors. Each of
+# these sits on the riser of the inverter output that drives its bottom plate.
 foreach side {a b} {
     lassign $plate(sampling_$side) x y half
     vwire m4 $x [expr {$y - $half}] $jog 0.6
     hwire m4 $jog $x $riser(top$side) 0.6
     via via3 $riser(top$side) $jog
-    vwire m3 $riser(top$side) $block_top $jog 0.3
+    foreach cx $cancel($side) w {1.33 1} net {tran trad} {
+        place cancel_${side}_$net sky130_fd_pr__cap_mim_m3_1 [expr {$cx + 0.73}] $cancel_y w $w l $w
+        vwire m4 $cx $jog $cancel_y 0.6
+    }
 }
 
 # CHARGING RESISTORS
@@ -491,6 +526,7 @@ set right_vss [expr {$row_right + 3.0}]
 hwire m1 $rail_vss $left_vss $right_vss 0.5
 hwire m1 $rail_vdd $left_vdd $right_vdd 0.5
 hwire m2 $vdd_y $left_vdd $right_vdd 0.4
+hwire m2 $line(shield) $left_vss $right_vss 0.3
 set tie_y $resistor_y
 foreach side {-1 1} vdd [list $left_vdd $right_vdd] vss [list $left_vss $right_vss] dummy {dummy_a dummy_b} {
     stack $vss $rail_vss {via1 via2}
@@ -501,7 +537,8 @@ foreach side {-1 1} vdd [list $left_vdd $right_vdd] vss [list $left_vss $right_v
     via via1 $edge $tie_y
     hwire m2 $tie_y $edge $vss 0.4
     via via2 $vss $tie_y
-    vwire m3 $vss $rail_vss $tie_y 0.6
+    vwire m3 $vss $line(shield) $tie_y 0.6
+    via via2 $vss $line(shield)
     lassign $plate($dummy) x y
     hwire m4 $y $x $vss 0.6
     via via3 $vss $y
@@ -512,8 +549,8 @@ label_port vdd m3 $left_vdd 40.0
 label_port vss m3 $left_vss 40.0
 foreach net {pbias vth} {label_port $net m3 {*}$port($net)}
 label_port cmp m3 {*}$port(out)
-label_port sum m2 $center -3.4
-label_port ramp m2 $center -1.2
+label_port sum m2 $center $line(sum)
+label_port ramp m2 $center $line(ramp)
 foreach net {rsta rstb sela selb tra trb xa xb} {label_port $net m3 {*}$port($net)}
 # The timing nodes are probed by the oscillator bench
 label_net capa m3 $riser_a 40.0

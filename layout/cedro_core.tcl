@@ -88,7 +88,7 @@ proc X {x} {lassign $::frame origin sign; return [expr {$origin + $sign * $x}]}
 # rail. The gate channel and all above it move up with the tallest nfet finger.
 set tallest_nfet [expr {max($track_w, $reset_w / double($reset_fingers), 2.25)}]
 set rail_vss 0
-set nfet_bottom 7.3
+set nfet_bottom 7.9
 set gate_channel [expr {$nfet_bottom + $tallest_nfet + 1.0}]
 set nwell_bottom [expr {$gate_channel + 5.8}]
 set pfet_top [expr {$nwell_bottom + 4.9}]
@@ -98,7 +98,7 @@ set block_top [expr {$ring_top + 1.8}]
 set block_bottom -0.6
 
 # Lines under the block row, and the cancellation capacitors between the row and the array
-array set line {ramp -1.6 shield -2.4 sum -3.2}
+array set line {ramp -1.6 shield -2.6 sum -3.6}
 set jog [expr {$block_top + 0.8}]
 set cancel_y [expr {$block_top + 3.8}]
 array set rail [list vss $rail_vss vdd $rail_vdd]
@@ -238,7 +238,7 @@ proc switch_block {side origin sign} {
     set s $side
     set cap cap$s; set top top$s; set rst rst$s; set tr tr$s; set trn tr${s}n; set trd tr${s}d
     set x x$s; set xn x${s}n; set sel sel$s; set seln sel${s}n
-    channels $s [list c0 [list $seln $xn $trd $trn $cap $top - ramp - sum] \
+    channels $s [list c0 [list $cap - $seln $xn $trd $trn - $top ramp - sum] \
                       c1 [list $rst $x $xn $tr $trn - $sel $seln] \
                       c2 [list sum ramp - $top - - $cap $trn $trd $xn - $seln]]
 
@@ -296,8 +296,19 @@ proc switch_block {side origin sign} {
         lappend ::riser($net) [X $xr]
     }
     riser $trn [expr {$x0 + 1.1}] c0 c1 c2 $::cancel_y
-    riser $trd [expr {$xm + 1.3}] c0 c2 $::cancel_y
-    set ::cancel($s) [list [X [expr {$x0 + 1.1}]] [X [expr {$xm + 1.3}]]]
+    riser $trd [expr {$x0 - 1.1}] c0 c2 $::cancel_y
+    # The generator's bottom plate reaches further right of the plate than left, so the B side
+    # places its capacitors apart from the riser by other offsets
+    set offsets [expr {$sign > 0 ? {0.6 -1.6} : {-1.6 0.5}}]
+    set ::cancel($s) [list [expr {[X [expr {$x0 + 1.1}]] + [lindex $offsets 0]}] \
+                           [expr {[X [expr {$x0 - 1.1}]] + [lindex $offsets 1]}]]
+
+    # vss risers on both sides of sum
+    foreach dx {-0.9 0.9} {
+        set xs [expr {$x1 + $half + $dx}]
+        riser vss $xs 0 [track_y c2 0]
+        stack [X $xs] 0 {via1 via2}
+    }
     set xr [expr {$xi + 0.2}]
     foreach net [list $xn $sel $seln] {
         if {$net eq $sel} {
@@ -456,12 +467,19 @@ foreach name {dummy_a dummy_b} {
 }
 rect m3 [expr {[column_x -1] - 5.2}] [expr {[lindex $rows 0] - 5.1}] [expr {[column_x 4] + 6.6}] [expr {[lindex $rows 1] + 4.96}]
 
+# A vss line on m4 between the rows, tied down to the sheet, screens each top plate from the
+# other side's plate above or below it
+set between [expr {([lindex $rows 0] + [lindex $rows 1]) / 2.0}]
+hwire m4 $between [expr {[column_x -1] - 4.0}] [expr {[column_x 4] + 5.0}] 0.6
+for {set c -1} {$c <= 4} {incr c} {via via3 [column_x $c] $between}
+
 # Sampling plates down to their side's track switch, over the cancellation capacitors. Each of
 # these sits on the riser of the inverter output that drives its bottom plate.
 foreach side {a b} {
     lassign $plate(sampling_$side) x y half
     vwire m4 $x [expr {$y - $half}] $jog 0.6
-    hwire m4 $jog $x $riser(top$side) 0.6
+    set ends [list $x $riser(top$side) {*}$cancel($side)]
+    hwire m4 $jog [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.6
     via via3 $riser(top$side) $jog
     foreach cx $cancel($side) w {1.33 1} net {tran trad} {
         place cancel_${side}_$net sky130_fd_pr__cap_mim_m3_1 [expr {$cx + 0.73}] $cancel_y w $w l $w

@@ -460,6 +460,14 @@ hwire m3 $bottom_outer [column_x 0] $riser_b 0.42
 vwire m3 $riser_a $block_top $top_outer 0.42
 vwire m3 $riser_b $block_top $top_inner 0.42
 
+# vss lines between the two sides' tracks where they run together, each tied to the sheet
+set top_shield [expr {([lindex $rows 1] + 7.3)}]
+hwire m3 $top_shield [expr {[column_x 1] - 2.2}] [expr {[column_x 3] + 0.9}] 0.3
+vwire m3 [expr {[column_x 1] - 2.2}] $top_shield [expr {[lindex $rows 1] + 4.9}] 0.3
+set bottom_shield [expr {$block_top + 7.0}]
+hwire m3 $bottom_shield [expr {[column_x 0] - 0.9}] [expr {[column_x 2] + 0.9}] 0.3
+vwire m3 [expr {[column_x 2] + 0.9}] $bottom_shield [expr {[lindex $rows 0] - 5.0}] 0.3
+
 # Dummy plates on their own bottom plate, and every bottom plate on one m3 sheet
 foreach name {dummy_a dummy_b} {
     lassign $plate($name) x y half w

@@ -14,10 +14,11 @@ set inverter_nw 0.42
 set inverter_pw 0.84
 
 # PASSIVE UNITS
-# Four timing capacitor units a side, the sampling capacitors and eight resistor segments a side,
-# as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
-set timing_w 9.70
+# Four timing capacitor units a side, the sampling and cancellation capacitors and eight resistor
+# segments a side, as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
+set timing_w 8.75
 set sampling_w 9.8
+set cancel_w {1.33 1}
 set resistor_l 30.7
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -489,7 +490,7 @@ foreach side {a b} {
     set ends [list $x $riser(top$side) {*}$cancel($side)]
     hwire m4 $jog [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.6
     via via3 $riser(top$side) $jog
-    foreach cx $cancel($side) w {1.33 1} net {tran trad} {
+    foreach cx $cancel($side) w $cancel_w net {tran trad} {
         place cancel_${side}_$net sky130_fd_pr__cap_mim_m3_1 [expr {$cx + 0.73}] $cancel_y w $w l $w
         vwire m4 $cx $jog $cancel_y 0.6
     }

@@ -263,7 +263,31 @@ wire loads, the schematic ran at 7.98 MHz at tt, but the clean-clone run on
 sample 5 at tt. The cause is not isolated yet. The narrower resistor bar,
 with its own voltage coefficient and heads, is the first suspect.
 
-Not fixed yet: the schematic keeps its single plate, its w=1 bar and its
-estimated wire loads, so LVS of the drawn core fails and the extracted core
-misses freq_extracted (6.93 MHz). The whole-oscillator configuration still
-simulates the schematic core. All of it is listed in ``signoff/pending``.
+Fix: the core was redrawn to cut the couplings (README, "Timing core
+layout"). sum, ramp and the Cs top plates rise from their own strips with no
+shared channel, sum runs between vss risers and under a vss line, vss lines
+separate the A and B tracks and rows of the capacitor array, and cmp1's output
+rises away from its second stage. The schematic now lists the drawn units and
+segments without wire loads, and the units are 8.75 um, sized on the
+extracted core to 8.003 MHz at tt (``signoff run
+signoff/cedro_core.toml``).
+
+Stray capacitance that doubled the injection cancellation
+---------------------------------------------------------
+
+In the first drawing of the new sampling network the tran riser ran 1.1 um
+from the top plate's riser and the trad riser 3 um away. Extraction gave
+2.64 fF from topa to tran and 1.25 fF from topa to trad, a net 1.4 fF on top
+of the 1.7 fF that the MIM pair is sized for.
+
+Fix: the tran and trad risers sit at 1.1 um on either side of the top
+plate's riser. The strays are now 2.64 and 2.40 fF, a net 0.24 fF.
+
+Track switch fingers shorted by the generator's pitch
+-----------------------------------------------------
+
+The lvt track switch was first drawn as one device of two fingers. The
+strips placed by the script's pitch rule for l=0.15 missed the generator's
+contacts, and LVS found top shorted to capa.
+
+Fix: the track switch is two single-finger devices, as the reset switch is.

@@ -296,6 +296,8 @@ proc switch_block {side origin sign} {
         riser $net $xr c0 c2 $::line($net)
         lappend ::riser($net) [X $xr]
     }
+    # tran and trad rise at equal distances on either side of top. Their stray capacitance to top
+    # then cancels as the MIM pair does, where an uneven pair nearly doubled the cancellation.
     riser $trn [expr {$x0 + 1.1}] c0 c1 c2 $::cancel_y
     riser $trd [expr {$x0 - 1.1}] c0 c2 $::cancel_y
     # The generator's bottom plate reaches further right of the plate than left, so the B side

@@ -121,10 +121,13 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
 
 - Floorplan. Three blocks of switches and comparator sit along the bottom,
   each a row of nfets and a row of pfets between metal 2 channels inside a
-  substrate guard ring. The A switches (reset switch in four fingers, track
-  switch, transfer gate, multiplexer gate and their inverters) are on the
-  left, the B switches mirror them on the right, and cmp1 sits between them
-  in its own guard ring.
+  substrate guard ring. The A switches (reset switch in four fingers, lvt
+  track switch in two, transfer gate, multiplexer gate and four inverters)
+  are on the left, the B switches mirror them on the right, and cmp1 sits
+  between them in its own guard ring. The two injection cancellation
+  capacitors of each side sit just above its block, on the risers of the
+  inverters that drive them, under the m4 line from the sampling capacitor
+  to the track switch.
 - Matching. cmp1's lvt input pair is interdigitated A B B A between dummies
   in a separate n-well on its tail, and its nfet mirror the same way. The
   eight timing capacitor units form two rows, A B B A over B A A B, closed by
@@ -132,16 +135,40 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
   centroid and a half turn of the array maps A onto B with its wiring. The
   two charging resistors are sixteen interleaved segments with a dummy at
   each end. Extraction gives capa and capb the same wiring capacitance
-  (69.7 fF each).
-- Area: 10,149 um2 (about 99 um by 103 um), signoff's figure
+  (75.0 fF each).
+- Coupling. sum, ramp and each Cs top plate rise in metal 3 straight from
+  their own transistor strips, so they run in no shared channel. sum rises
+  between two vss risers and runs under the block row below the ramp line,
+  with a vss line between the two and no logic port crossing either. The
+  tran and trad risers sit at equal distances on either side of the top
+  plate's riser, so their stray capacitance to it cancels as the MIM pair
+  does. vss lines run between the A and B tracks of the capacitor array and
+  between its two rows. cmp1's output rises from the drains of its inverter,
+  away from the second stage's line, and pbias runs between ramp and vth.
+- Area: 12,531 um2 (about 110 um by 114 um), signoff's figure
   cedro_core.area_um2.
 
-The drawn core does not match its schematic yet. It adds about 70 fF to
-each timing node, against the 1.5% of Ct that the plan allowed, so the
-extracted core runs slow, and with the drawn units and resistor segments in
-the schematic the whole oscillator missed the supply row. The schematic
-keeps its single plate, resistor bar and estimated wire loads, and the
-mismatch is listed in `signoff/pending` (`doc/failures.rst`).
+The timing units are 8.75 um, sized on the extracted core, which runs at
+8.003 MHz at tt (`signoff run signoff/cedro_core.toml`). The schematic alone
+runs fast, since it lacks the wiring and plate-edge capacitance.
+
+The largest couplings of the former drawing (a655cf2) and of this one are
+listed below in fF, from the netlist that signoff extracts.
+
+| Nets | Before | After |
+|---|---|---|
+| sum to topa, sum to topb | 3.74 | 0.51 |
+| sum to ramp | 2.45 | 0.08 |
+| sum to every signal net | 17.8 | 2.3 |
+| capa to topa | 4.57 | 1.91 |
+| capa to capb | 3.70 | 0.36 |
+| ramp to vth | 2.40 | 0.65 |
+| cmp1 output to its second stage | 4.64 | 0.87 |
+| selan to xan (mux select to transfer drive) | 5.18 | 1.19 |
+| topa to vss | 13.0 | 13.9 |
+
+The top plate's 14 fF to vss is mostly the edge of the sampling capacitor
+and its cancellation capacitors, and adds to Cs.
 
 ## Notes
 

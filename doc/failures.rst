@@ -272,6 +272,17 @@ segments without wire loads, and the units are 8.75 um, sized on the
 extracted core to 8.003 MHz at tt (``signoff run
 signoff/cedro_core.toml``).
 
+With this extracted core in the whole oscillator the supply bench gives
+-0.080% and +0.060% at tt, and -0.127% to +0.087% over its 8 mismatch draws,
+which all run between 7.98 and 8.01 MHz (``signoff sim signoff/cedro.toml
+supply --corner tt``, extracted core). The other corners have not been run
+on it.
+
+The same bench on the schematic core with these units gives -0.065% and
++0.010% at tt, near 9.2 MHz since the schematic lacks the wiring. Mismatch
+draw 7 of that run oscillated at 11.57 MHz. The cause is not known, and the
+extracted core's draw 7 ran at 7.98 MHz.
+
 Stray capacitance that doubled the injection cancellation
 ---------------------------------------------------------
 

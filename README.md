@@ -150,7 +150,8 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
 
 The timing units are 8.75 um, sized on the extracted core, which runs at
 8.003 MHz at tt (`signoff run signoff/cedro_core.toml`). The schematic alone
-runs fast, since it lacks the wiring and plate-edge capacitance.
+runs fast, since it lacks the wiring and plate-edge capacitance. Every
+whole-oscillator bench in `signoff/cedro.toml` simulates this extracted core.
 
 The largest couplings of the former drawing (a655cf2) and of this one are
 listed below in fF, from the netlist that signoff extracts.

@@ -202,7 +202,14 @@ a row says otherwise, and the runs that made them are named in the table.
        into vref. Non-overlapping phases cut the net charge a period at tt
        from -0.199 to -0.0002 fC and its change over the supply from -0.140
        to +0.027 fC, but made the supply shift at fast_hot worse (-0.226%
-       against -0.183%), so they are not in the circuit.
+       against -0.183%), so they are not in the circuit. That overlap
+       charge rises with the supply and cancels part of the rising slope
+       of the other terms, so removing it moves the mean shift away from
+       zero (``doc/failures.rst``). With the lvt track switch of R18 the
+       spread is small: mismatch samples 1 to 4 at tt give -0.038% to
+       +0.023%. The phases with minimum input switches and cascodes
+       (3eee7b7) give -0.098% to +0.051% in the same samples and -0.383%
+       in sample 7, so cutting the charge does not narrow the spread.
      - chopcharge block bench (``signoff sim benches/blocks/blocks.toml
        chopcharge --corner tt``, schematic), supply bench at fast_hot, and
        supply_shift_mismatch. Listed in ``signoff/pending``.

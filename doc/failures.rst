@@ -213,8 +213,25 @@ tt fell from -0.199 to -0.0002 fC at 1.8 V, and its change from 1.62 to
 chopcharge --corner tt``, schematic). On the whole oscillator, though, the
 supply bench at fast_hot moved from -0.183% and +0.150% to -0.226% and
 +0.195% (``signoff sim signoff/cedro.toml supply --corner fast_hot``,
-schematic), so the phases are not in the circuit. Why a smaller charge on
-sum gives a larger shift is not known yet.
+schematic), so the phases are not in the circuit.
+
+Cause: the overlap charge was itself a correction. At fast_hot it raised the
+held sample by 0.36 mV and vref by 0.12 mV more at 1.98 V than at 1.62 V
+(chopcharge bench at fast_hot, schematic). A higher sample at high supply
+lowers the frequency there, so it cancelled part of the rising slope that
+the other terms give at that corner. The break-before-make phases did not
+leave zero charge at fast_hot either. The input switches' channel charge
+left +0.025 to +0.097 fC a period, which moved the sample and vref down by
+0.24 mV over the same range. Together the two changes steepen the slope by
+about 0.7 mV of held sample, or near 0.12% of frequency, against the 0.088%
+by which the measured span grew.
+
+The timing of chop against the transfers is not the cause. In a probe of the
+OTA alone, the phases make 180 to 200 ps after a chop edge at fast_hot,
+235 to 270 ps at tt and 360 to 410 ps at slow_cold. The logic block bench
+opens xa 393, 550 and 951 ps after chop at the same corners (``signoff sim
+benches/blocks/blocks.toml logic --corner C``, schematic), so every transfer
+starts with the chopper made.
 
 OTA redesign for 66 dB slowed the error feedback
 ------------------------------------------------
@@ -230,6 +247,81 @@ chopping moves between sum and vref.
 
 Fix: the former OTA stays. The 66 dB target is listed in
 ``signoff/pending``.
+
+Cascoded OTA met 66 dB but cost supply margin
+---------------------------------------------
+
+The second redesign (3eee7b7) kept the w=8 l=1 pair and its gm and raised
+the first stage's output resistance instead. Each side of the pair got an
+lvt cascode whose gate sits one standard-threshold source-gate voltage under
+the tail, from a w=16 l=0.5 pfet_01v8 diode. The same commit had the
+break-before-make phases and minimum input switches (w=0.42 and w=0.84),
+which cut the change of the chop charge from 1.62 to 1.98 V at fast_hot from
+-0.141 to +0.010 fC a period. A third circuit had the cascodes alone, with
+the former chopper. The schematic figures are below, from ``signoff sim
+signoff/cedro.toml ota --corner C``, ``supply --corner C --samples 0``,
+``supply --corner tt --samples 8`` and ``ief --corner slow_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former OTA
+     - Cascodes alone
+     - Cascodes and phases
+   * - Loop gain, tt, slow_cold, fast_hot (dB)
+     - 65.0, 64.7, 61.1
+     - 75.8, 76.0, 67.9
+     - 75.9, 76.1, 68.0
+   * - Phase margin, worst (degrees)
+     - 56.3
+     - 54.2
+     - 53.4
+   * - Loop unity gain at vint = 0.3 V, tt (MHz)
+     - 17.1
+     - 16.8
+     - 16.9
+   * - Supply shift at tt, 1.62 V and 1.98 V (%)
+     - -0.026, +0.010
+     - -0.038, +0.047
+     - -0.063, +0.030
+   * - Supply shift at fast_hot (%)
+     - -0.054, +0.060
+     - -0.047, +0.094
+     - -0.131, +0.092
+   * - Supply shift at slow_cold (%)
+     - -0.021, +0.003
+     - not run
+     - -0.010, +0.016
+   * - Supply shift, mismatch samples 1 to 4 at tt (%)
+     - -0.038 to +0.021, +0.001 to +0.023
+     - -0.063 to -0.005, -0.002 to +0.049
+     - -0.098 to -0.030, +0.027 to +0.051
+   * - ief residual at slow_cold (%)
+     - not run
+     - not run
+     - 0.056
+   * - OTA supply current at tt (uA)
+     - 36.7
+     - 38.2
+     - 38.2
+
+Both new circuits meet the gain target with the unity gain unchanged, and
+the error feedback settles far inside its limit, but both move the supply
+shift away from zero at every corner where it was run. The phases cost
+about 0.08% at 1.62 V and fast_hot, as the entry above explains. The
+cascodes alone add about 0.035% at 1.98 V at tt and fast_hot, although the
+chopcharge bench finds the same charge as with the former OTA (-0.144
+against -0.140 fC change at tt). With the phases, mismatch draw 7 gave
+-0.383% at 1.62 V, which misses the 0.25% limit (draws 5 to 8 of the
+former OTA were not run here). How the cascodes reach the supply shift is
+not isolated yet. The cascodes take the pair's drain-gate capacitance off
+the chopped drains, which is the first suspect.
+
+Fix: the former OTA stays, and 66 dB stays in ``signoff/pending``. The
+phases and the cascodes can return once the rising slope that the overlap
+charge now cancels is cut at its own source. The OTA's current exceeds its
+35 uA budget with either circuit.
 
 Passives sized under the wrong model set
 ----------------------------------------

@@ -346,7 +346,7 @@ def release():
     expected = equation_period(ramp_rc(data, after[-MEASURE_PERIODS - 1], after[-1], supply, resistance), RATIO)
     outside = np.nonzero(np.abs(spans / expected - 1.0) > 0.02)[0]
     if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
-        raise MeasurementError("the period is still moving in the last periods of the run")
+        raise MeasurementError("the last periods of the run lie more than 2% from the period equation")
     settle = after[outside[-1] + 1] - released if len(outside) else 0.0
     return {
         "step_pct": 100.0 * (float(np.max(spans[:RELEASE_STEP_PERIODS])) / held_period - 1.0),

@@ -181,17 +181,18 @@ a row says otherwise, and the runs that made them are named in the table.
        Ron Cs lag grew from 117 to 190 ps and set most of the mean supply
        shift (-0.168% of -0.163% at tt).
      - serious
-     - Designed but not yet in the circuit. An nfet_01v8_lvt w=5 track
-       switch, with its channel charge returned by two small MIM capacitors
-       driven from tra and a delayed copy, gave a lag of 90, 67 and 54 ps at
-       1.62, 1.8 and 1.98 V and a supply shift of -0.027% and +0.009% at
-       tt, -0.020% and +0.001% at slow_cold and -0.045% and +0.071% at
-       fast_hot, but -0.241% at 1.62 V in mismatch draw 7 of 8
+     - An nfet_01v8_lvt w=5 track switch, with its channel charge returned
+       by two small MIM capacitors driven from tra and a delayed copy, gives
+       a lag of 90, 67 and 54 ps at 1.62, 1.8 and 1.98 V. It is in the
+       circuit and in the drawn core. With the schematic matched to the
+       drawing (9.7 um units) the supply bench gave -0.013% and +0.022% at
+       tt, -0.060% and +0.053% at fast_hot and -0.019% and +0.005% at
+       slow_cold, and its 8 draws at each corner stayed within -0.140%
        (``signoff sim signoff/cedro.toml supply --corner C``, schematic).
-       It changes the drawn sampling network, so it lands with the redrawn
-       core.
-     - supply bench at every corner and over mismatch draws. Listed in
-       ``signoff/pending``.
+       With the extracted core at tt it gave -0.080% and +0.060%, and the 8
+       draws -0.127% to +0.087% (the same command, extracted core).
+     - supply bench at every corner and over mismatch draws. The 30 draws
+       and the crossings are listed in ``signoff/pending``.
    * - R19
      - Charge that the input chopper moved onto sum at each chop set the
        mismatch spread of the supply shift.
@@ -213,3 +214,17 @@ a row says otherwise, and the runs that made them are named in the table.
      - chopcharge block bench (``signoff sim benches/blocks/blocks.toml
        chopcharge --corner tt``, schematic), supply bench at fast_hot, and
        supply_shift_mismatch. Listed in ``signoff/pending``.
+   * - R20
+     - cmp2's offset reached tens of millivolts, and a missed window edge
+       locked the oscillator 20% fast. With no edge the transfer lasted the
+       whole half period, Cs was not reset, and the next ramp started from
+       about 0.1 vdd, which cmp2 missed again (11.57 MHz in one draw).
+     - serious
+     - cmp2's pair and loads were resized so that they stay in saturation
+       at 0.2 vdd. Over 30 draws at each of tt, slow_cold and fast_hot its
+       delay spread fell from -6.4 to +14.7 ns to 3.0 to 7.8 ns, and every
+       draw catches a 12 ns pulse and a ramp that restarts from 0.1 vdd,
+       against 6 and 19 misses before (``doc/failures.rst``).
+     - window bench, rows window_pulse_mismatch and window_start_mismatch
+       (``signoff sim benches/blocks/blocks.toml window -j 3``, schematic),
+       and window_start at the crossings.

@@ -394,3 +394,59 @@ strips placed by the script's pitch rule for l=0.15 missed the generator's
 contacts, and LVS found top shorted to capa.
 
 Fix: the track switch is two single-finger devices, as the reset switch is.
+
+cmp2 offset let the oscillator lock 20% fast
+--------------------------------------------
+
+In one mismatch draw of the schematic core (supply bench at tt, draw 7 of
+``signoff sim signoff/cedro.toml supply --corner tt --out build/sup_tt`` on
+the branch that matched the schematic to the drawing) the oscillator ran at
+11.57 MHz against 9.19 MHz in the other draws, and its supply shift stayed
+small. An earlier extracted core had shown the same ratio once (9.93 MHz
+against 8.0 MHz). Probing the draw at a fixed 1.8 V showed the chain:
+
+- cmp2's window output never fell, so no window edge marked the capacitor
+  in reset as done;
+- its transfer then lasted the whole half period, and its track switch never
+  closed during the reset, so Cs kept the voltage of sum (about 0.4 vdd);
+- at the next ramp start Cs shared that charge onto the timing capacitor,
+  and the ramp began near 0.1 vdd instead of 0;
+- a ramp from 0.1 vdd stays below vlow for about 14 ns instead of 27 ns,
+  which cmp2 missed again.
+
+The supply ramp at start-up entered the state, and nothing left it. cmp2 was
+at fault. Its pmos pair and short standard nfet loads sit near 0.2 vdd, where
+the loads' gate voltage left the pair in triode, and the offset over mismatch
+reached tens of millivolts. With mismatch, its delay at the ramp's slope spread
+from -6.4 to +14.7 ns at tt, and of 30 draws at each of tt, slow_cold and
+fast_hot, 6 missed the 12 ns pulse and 19 missed a ramp restarting from
+0.1 vdd (rows window_pulse_mismatch and window_start_mismatch,
+``signoff sim benches/blocks/blocks.toml window -j 3``, schematic).
+
+Fix: a w=4 l=0.5 lvt pair on w=2 l=1 lvt loads, which stay in saturation at
+0.2 vdd. The delay spread fell to 3.0 to 7.8 ns over the 90 draws, and every
+draw catches both cases (same command). The window bench gained the case of a
+ramp that restarts from 0.1 vdd. Rerun with the new cmp2, the draw that had
+locked fast ran at its normal 108.9 ns period.
+
+The extracted core misses the start-up equation check
+-----------------------------------------------------
+
+With the extracted core in every whole-oscillator bench (``make test`` on
+9e833e2, extracted core), the running period lies 2.40% above
+2 R Ct ln(1/(1-a)) at tt, against 1.06% for the schematic. Ct from the
+small-signal runs on the held copy is 996 fF, while the charge of the ramp
+gives 1007 fF, so about 1.1% is charge on the timing node beyond its
+small-signal capacitance (inferred from the two figures, not isolated). The
+rest is time in each half period outside the ideal ramp. The startup bench holds every settled period within 2% of that
+equation, so startup_settle (7.42 us at fast_hot, 3.40% off) and
+startup_plateau (6.995 us at tt, 2.40% off) miss, although the clock settles
+within 1 us to 8.003 MHz. In the same run the release bench at fast_hot gave no
+figure, because its steady last periods lie 3.5% from the same equation and
+its post requires 2% (its message said that the period was still moving, and
+now names the equation). The planted watchdog fault was not caught,
+because from the forced dead state the extracted core recovered in 0.66 us
+without the watchdog.
+
+Not fixed yet: the equation's 2% bound stays. The three rows and the fault are
+listed in ``signoff/pending``.

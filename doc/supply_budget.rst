@@ -10,6 +10,13 @@ ramp's own start and shape. We split the supply shift into these terms on the
 circuit of main at d4b095e (lvt track switch of design-review R18), as the
 project's supply budget. Every figure below is from the schematic.
 
+The whole-oscillator configuration now simulates the extracted core, with
+units trimmed for it and a new cmp2. The split has not been redone on that
+netlist, because the probe reads node names of the schematic hierarchy
+(x1.xcore.xsampler.topa and the devices' thresholds), which the flat
+extraction renames. The extracted supply bench at tt gives -0.080% and
++0.060%, and its 8 draws -0.127% to +0.087%.
+
 How the split is made
 ---------------------
 

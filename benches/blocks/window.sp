@@ -35,6 +35,14 @@ vsn sense inps 0
 xs vdd vss inps vlow outs pbias cedro_window
 cls outs 0 10f
 
+* START ABOVE ZERO
+* When a held sample is shared onto a capacitor at its ramp start, the multiplexer output steps
+* down from 0.4 vdd to about 0.1 vdd only and passes vlow some 14 ns later.
+vstart startx 0 pwl(0 {0.4*vdd} 70n {0.4*vdd} 70.3n {0.1*vdd} 82.3n {0.2*vdd} 106.3n {0.4*vdd})
+rstart startx inpx 1k
+xx vdd vss inpx vlow outx pbias cedro_window
+clx outx 0 10f
+
 .control
 set num_threads=1
 tran 20p 110n
@@ -56,6 +64,13 @@ let delay_ns = (tol - tcl)*1e9
 let delay2_ns = (tol2 - tcl2)*1e9
 let recover_ns = (tfl - 60n)*1e9
 let pulse_ns = (tds - tcs)*1e9
+meas tran xmin min v(outx) from=70.3n to=82.3n
+meas tran xend find v(outx) at=110n
+if xmin < vd/2 & xend > vd/2
+ let start_caught = 1
+else
+ let start_caught = 0
+end
 if omax > vd/2
  let pulse_caught = 1
 else
@@ -70,6 +85,7 @@ echo "delay2_ns = $&delay2_ns"
 echo "recover_ns = $&recover_ns"
 echo "pulse_ns = $&pulse_ns"
 echo "pulse_caught = $&pulse_caught"
+echo "start_caught = $&start_caught"
 echo "idd_ua = $&idd_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "slope_mv_ns = $&slope_mv_ns"

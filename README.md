@@ -48,35 +48,42 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, and none is
-from a model or an extracted layout yet. They come from the clean-clone CI
-run of `make test` on commit 30de679 (`build/signoff/cedro/spec/table.md` and
-the bench post logs), which ended SIGNOFF OPEN for both configurations. The
-circuits and benches of that commit are those of this one, the runs use fixed
-seeds, and the run before it on da71bfc gave the same table.
+The whole-oscillator figures below simulate the drawn timing core from its
+extraction (capacitance only), with every other block from its schematic. They
+come from `make test` on commit 9e833e2 in the working tree
+(`build/signoff/cedro/spec/table.md` and the bench post logs), which ended
+SIGNOFF FAIL for `cedro` on the rows marked missed. cmp2 was resized after that
+run (`doc/failures.rst`), and the rows it reaches were rerun at tt only
+(`signoff sim signoff/cedro.toml osc recover release --corner tt`, extracted
+core): 7.992 MHz, recovery 0.70 and 1.11 us, release step -0.48%. The
+schematic column is the supply bench on the schematic matched to the drawing
+(9.7 um units), before the units were trimmed for the extraction.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.002 MHz | 6.393 MHz | 10.171 MHz | met |
-| Supply current (current_typical) | at most 400 uA | 150.9 uA | 115.2 uA | 214.7 uA | met |
-| Period against 2 R Ct ln(1/(1-a)), running | stretch | +0.40% | +0.70% | +0.19% | printed |
-| The same, held, plus twice the loop delay | stretch | +0.96% | +0.79% | +1.07% | printed |
-| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.160%, +0.119% | -0.206%, +0.100% | -0.174%, +0.147% | met |
-| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.208% to -0.145%, +0.097% to +0.136% | | | met |
-| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.978 to 8.011 MHz | | | met |
-| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | 0.81% | 2.51% | 1.49% | met |
-| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | met |
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.003 MHz | 6.512 MHz | 9.947 MHz | met, extracted |
+| Supply current (current_typical) | at most 400 uA | 154.7 uA | | | met, extracted |
+| Period against 2 R Ct ln(1/(1-a)), running | stretch | +2.40% | +1.58% | +3.40% | printed, extracted |
+| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.080%, +0.060% | | up to +0.093% | met, extracted |
+| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.127% to +0.087% | | | met, extracted |
+| The same, schematic matched to the drawing, 8 samples a corner | within 0.25% | -0.063% to +0.024% | -0.140% to +0.023% | -0.126% to +0.089% | met, schematic |
+| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.982 to 8.010 MHz | | | met, extracted |
+| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | | | 1.25% (worst) | met, extracted |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | | 0 us | 7.42 us | missed, extracted, pending |
+| Start-up after low plateaus (startup_plateau) | at most 5 us | 6.995 us | 0 us | | missed, extracted, pending |
 | Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | met |
-| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | 64.7 dB | 61.1 dB | met |
-| OTA phase margin (ota_phase_margin) | at least 50 deg | 62.0 deg | 65.6 deg | 56.3 deg | met |
+| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | | 61.1 dB | met |
+| OTA phase margin (ota_phase_margin) | at least 50 deg | | | 56.3 deg | met |
 | Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | met |
-| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.93 us, 1.46 us | | | met |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.92 us | | | met |
+| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.65 us, 1.30 us | | | met, extracted |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.66 us | | | met, extracted |
+| Release of hold after a toggle (release_step) | -20% to +1% | -0.57% | -0.49% | no figure | pending at fast_hot |
 | Model against transistors (model_period) | within 0.5% | | | | no model yet |
-| Timing core in the oscillator (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.002 MHz | | | schematic met, no layout yet |
+| Timing core, extracted (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.003 MHz | | | met, SIGNOFF PASS |
 
-The recovery rows run at tt only. The held ief shift is 420 ps at tt, 561 ps
-at slow_cold and 259 ps at fast_hot.
+The recovery rows run at tt only. The supply bench at slow_cold with the
+extracted core is within the range of the corner row above (-0.083% to
++0.093% over the three corners).
 
 ## Use
 
@@ -184,7 +191,9 @@ and its cancellation capacitors, and adds to Cs.
   Every oscillator bench now uses KLU.
 - CI time. `make test` prints the wall and CPU time of each sign-off run.
   The clean-clone run of 505aaf9 took 17.3 minutes on 8 cores and 120 CPU
-  minutes in all.
+  minutes in all. With the extracted core, `make test` on 9e833e2 took 26.2
+  minutes for `cedro` and 5.5 for `cedro_core`, 162 CPU minutes in all, while
+  other simulations shared the machine.
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by

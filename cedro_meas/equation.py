@@ -5,17 +5,23 @@ import numpy as np
 from cedro_meas.waveform import MeasurementError
 
 
-def ramp_time_constant(time, voltage, supply, low, high):
-    """R Ct of one charging ramp, from a fit of log(supply - v) between two levels."""
+def ramp_fit(time, voltage, supply, low, high):
+    """R Ct and start of one charging ramp, from a fit of log(supply - v) between two levels."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     window = (voltage > low) & (voltage < high)
     if np.count_nonzero(window) < 5:
         raise MeasurementError("too few ramp points between the fit levels")
-    slope, _ = np.polyfit(time[window], np.log(supply - voltage[window]), 1)
+    slope, offset = np.polyfit(time[window], np.log(supply - voltage[window]), 1)
     if slope >= 0:
         raise MeasurementError("the ramp does not rise toward the supply")
-    return -1.0 / slope
+    tau = -1.0 / slope
+    return tau, (offset - math.log(supply)) * tau
+
+
+def ramp_time_constant(time, voltage, supply, low, high):
+    """R Ct of one charging ramp, from a fit of log(supply - v) between two levels."""
+    return ramp_fit(time, voltage, supply, low, high)[0]
 
 
 def charge_capacitance(time, voltage, supply, resistance):

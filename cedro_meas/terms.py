@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from cedro_meas.edges import crossings
+from cedro_meas.equation import ramp_fit
 from cedro_meas.waveform import MeasurementError, read_wrdata
 
 RATIO = 0.4
@@ -65,16 +66,8 @@ def turn_off(time, gate, source, threshold, start=None, stop=None):
 
 def fitted_start(time, voltage, supply, low, high):
     """Start and R Ct of a ramp toward supply, from a straight-line fit of log(supply - v) between two levels."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    inside = (voltage > low) & (voltage < high)
-    if np.count_nonzero(inside) < 5:
-        raise MeasurementError("too few ramp points between the fit levels")
-    slope, offset = np.polyfit(time[inside], np.log(supply - voltage[inside]), 1)
-    if slope >= 0:
-        raise MeasurementError("the ramp does not rise toward the supply")
-    tau = -1.0 / slope
-    return (offset - math.log(supply)) * tau, tau
+    tau, start = ramp_fit(time, voltage, supply, low, high)
+    return start, tau
 
 
 def first_after(instants, moment, what):

@@ -50,40 +50,40 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 The whole-oscillator figures below simulate the drawn timing core from its
 extraction (capacitance only), with every other block from its schematic. They
-come from `make test` on commit 9e833e2 in the working tree
-(`build/signoff/cedro/spec/table.md` and the bench post logs), which ended
-SIGNOFF FAIL for `cedro` on the rows marked missed. cmp2 was resized after that
-run (`doc/failures.rst`), and the rows it reaches were rerun at tt only
-(`signoff sim signoff/cedro.toml osc recover release --corner tt`, extracted
-core): 7.992 MHz, recovery 0.70 and 1.11 us, release step -0.48%. The
-schematic column is the supply bench on the schematic matched to the drawing
-(9.7 um units), before the units were trimmed for the extraction.
+come from the clean-clone CI run of `make test` on commit beb0119
+(`build/signoff/cedro/spec/table.md` and the bench post logs). `cedro` ended
+SIGNOFF OPEN, with the rows marked pending listed in `signoff/pending`, and
+`cedro_core` ended SIGNOFF PASS. The schematic row is the supply bench on the
+schematic matched to the drawing (9.7 um units, the former cmp2), run before
+the units were trimmed for the extraction
+(`signoff sim signoff/cedro.toml supply --corner C`).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.003 MHz | 6.512 MHz | 9.947 MHz | met, extracted |
-| Supply current (current_typical) | at most 400 uA | 154.7 uA | | | met, extracted |
-| Period against 2 R Ct ln(1/(1-a)), running | stretch | +2.40% | +1.58% | +3.40% | printed, extracted |
-| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.080%, +0.060% | | up to +0.093% | met, extracted |
-| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.127% to +0.087% | | | met, extracted |
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 7.992 MHz | 6.510 MHz | 9.914 MHz | met, extracted |
+| Supply current (current_typical) | at most 400 uA | 154.3 uA | 118.2 uA | 218.0 uA | met, extracted |
+| Period against 2 R Ct ln(1/(1-a)), running | stretch | +2.49% | +1.62% | +3.52% | printed, extracted |
+| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.084%, +0.077% | -0.082%, +0.065% | -0.129%, +0.119% | met, extracted |
+| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.126% to +0.092% | | | met, extracted |
 | The same, schematic matched to the drawing, 8 samples a corner | within 0.25% | -0.063% to +0.024% | -0.140% to +0.023% | -0.126% to +0.089% | met, schematic |
-| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.982 to 8.010 MHz | | | met, extracted |
-| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | | | 1.25% (worst) | met, extracted |
-| Start-up from a 10 us ramp (startup_settle) | at most 5 us | | 0 us | 7.42 us | missed, extracted, pending |
-| Start-up after low plateaus (startup_plateau) | at most 5 us | 6.995 us | 0 us | | missed, extracted, pending |
+| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.965 to 8.000 MHz | | | met, extracted |
+| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | 0.84% | 0.24% | 0.18% | met, extracted |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 6.60 us | 0 us | 7.42 us | missed, extracted, pending |
+| Start-up after low plateaus (startup_plateau) | at most 5 us | 7.00 us | 0 us | | missed, extracted, pending |
 | Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | met |
-| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | | 61.1 dB | met |
-| OTA phase margin (ota_phase_margin) | at least 50 deg | | | 56.3 deg | met |
+| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | 64.7 dB | 61.1 dB | met |
+| OTA phase margin (ota_phase_margin) | at least 50 deg | 62.0 deg | 65.6 deg | 56.3 deg | met |
 | Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | met |
-| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.65 us, 1.30 us | | | met, extracted |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.66 us | | | met, extracted |
-| Release of hold after a toggle (release_step) | -20% to +1% | -0.57% | -0.49% | no figure | pending at fast_hot |
+| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.70 us, 1.11 us | | | met, extracted |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.69 us | | | met, extracted |
+| Release of hold after a toggle (release_step) | -20% to +1% | -0.48% | -0.56% | no figure | pending at fast_hot |
 | Model against transistors (model_period) | within 0.5% | | | | no model yet |
 | Timing core, extracted (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.003 MHz | | | met, SIGNOFF PASS |
 
-The recovery rows run at tt only. The supply bench at slow_cold with the
-extracted core is within the range of the corner row above (-0.083% to
-+0.093% over the three corners).
+The recovery rows run at tt only. The start-up rows miss because every settled
+period must also lie within 2% of the period equation, and the extracted core
+runs 2.5% to 3.5% above it at tt and fast_hot, although its clock settles
+within 1 us (`doc/failures.rst`).
 
 ## Use
 
@@ -191,9 +191,9 @@ and its cancellation capacitors, and adds to Cs.
   Every oscillator bench now uses KLU.
 - CI time. `make test` prints the wall and CPU time of each sign-off run.
   The clean-clone run of 505aaf9 took 17.3 minutes on 8 cores and 120 CPU
-  minutes in all. With the extracted core, `make test` on 9e833e2 took 26.2
-  minutes for `cedro` and 5.5 for `cedro_core`, 162 CPU minutes in all, while
-  other simulations shared the machine.
+  minutes in all. With the extracted core, the clean-clone run of beb0119
+  took 26.1 minutes on 8 cores (26.0 for `cedro` and 5.8 for `cedro_core`,
+  side by side) and 164 CPU minutes in all.
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by

@@ -277,3 +277,13 @@ Notes
   corners without mismatch leave it most of the 0.25% budget.
 * Where the track switch is taken to turn off moves share between the skew and
   the turn-off terms, but not their sum.
+
+Mismatch
+--------
+
+``make mismatch`` (``signoff sim signoff/cedro.toml supply --corner tt
+--samples 30 -j 8 --out build/mismatch``) ran on commit 50d928b with the
+extracted core. The 30 draws gave a supply shift from -0.138% (draw 13) to
++0.103%, inside the 0.20% design target, and frequencies from 7.962 to
+8.013 MHz, so no draw locked fast. The crossings have not been run on this
+circuit.

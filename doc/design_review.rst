@@ -192,7 +192,8 @@ a row says otherwise, and the runs that made them are named in the table.
        With the extracted core at tt it gave -0.080% and +0.060%, and the 8
        draws -0.127% to +0.087% (the same command, extracted core).
      - supply bench at every corner and over mismatch draws. The 30 draws
-       and the crossings are listed in ``signoff/pending``.
+       at tt on the extracted core gave -0.138% to +0.103% (``make
+       mismatch``). The crossings are listed in ``signoff/pending``.
    * - R19
      - Charge that the input chopper moved onto sum at each chop set the
        mismatch spread of the supply shift.

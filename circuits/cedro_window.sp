@@ -5,8 +5,8 @@ xmt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * INPUT PAIR
 * The pair and its mirror sit near 0.2 vdd, where short standard nfet loads left the pair in
-* triode and its offset near 60 mV rms. Long lvt loads keep the pair in saturation, and the
-* larger areas bring the offset down to a few mV.
+* triode and its offset near 70 mV rms. Long lvt loads keep the pair in saturation, and the
+* larger areas bring the offset down to about 10 mV rms.
 xmp1 diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 first inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

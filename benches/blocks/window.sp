@@ -37,7 +37,8 @@ cls outs 0 10f
 
 * START ABOVE ZERO
 * When a held sample is shared onto a capacitor at its ramp start, the multiplexer output steps
-* down from 0.4 vdd to about 0.1 vdd only and passes vlow some 14 ns later.
+* down from 0.4 vdd to about 0.1 vdd only and passes vlow some 14 ns later. The case here
+* passes vlow after 12 ns, for margin.
 vstart startx 0 pwl(0 {0.4*vdd} 70n {0.4*vdd} 70.3n {0.1*vdd} 82.3n {0.2*vdd} 106.3n {0.4*vdd})
 rstart startx inpx 1k
 xx vdd vss inpx vlow outx pbias cedro_window

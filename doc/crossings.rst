@@ -43,9 +43,9 @@ crossing names its supply.
 Block benches
 -------------
 
-The logic, cmp, window and bias benches ran at all eight crossings on the
-schematic with the hold-release latch in the logic
-(``signoff sim benches/crossings/crossings.toml logic cmp window bias -j 4``).
+Every bench of the configuration ran at all eight crossings with the extracted
+timing core, on the circuit of main at e5f4ee4 (``make crossings``, which runs
+``signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply``).
 The worst of the eight is given.
 
 .. list-table::
@@ -80,14 +80,31 @@ The worst of the eight is given.
      - at most 8 ns
      - 4.14 ns
      - slow_hot
-   * - cmp2 catches a 12 ns crossing of vlow
+   * - cmp2 catches a 12 ns crossing of vlow, and a ramp restarting from 0.1 vdd
      - caught
      - caught
      - every crossing
+   * - OTA loop gain
+     - at least 60 dB
+     - 57.4 dB (missed)
+     - fast_hot_low
+   * - OTA phase margin
+     - at least 50 degrees
+     - 52.4 degrees
+     - slow_passives_low_cold
    * - Bias start-up, 10 us and 1 ms ramps
      - at most 5 us
      - 7.14 us (missed)
      - fast_passives_high_cold, 1 ms ramp
+
+The OTA misses its gain at ff, 1.62 V and 85 C with the passives low. Its
+loop gain is 59.3 dB with vint low and 57.4 dB with vint high, because the
+short-channel output devices lose most of their output resistance there. The
+other seven crossings give 60.5 to 66.3 dB. An OTA redesigned for the 66 dB
+design target reached at least 65.7 dB at twelve crossings (``signoff sim
+benches/blocks/crossings_ota.toml ota --corner C``), but slowed the error
+feedback and was not kept, and a cascoded pair cost supply margin
+(``doc/failures.rst``). The miss is listed in ``signoff/pending``.
 
 The bias miss is not a failed start. The block is running well before vdd
 reaches 1.62 V, but at ff and 0 C its current follows the supply by more
@@ -95,14 +112,53 @@ than 5% between 1.62 and 1.98 V, and the 1 ms ramp takes 182 us over that
 span. The bench compares it with a copy at the final supply, so the figure
 is the time until vdd is nearly final. It is listed in ``signoff/pending``.
 
-An OTA redesigned for the 66 dB design target reached at least 65.7 dB at
-twelve crossings (``signoff sim benches/blocks/crossings_ota.toml ota
---corner C``), but slowed the error feedback and was not kept
-(``doc/failures.rst``). The OTA in the circuit has not run at the crossings.
+Whole oscillator
+----------------
 
-Not run yet
------------
+The supply bench ran at the eight crossings in the same run, on the
+extracted core. Every crossing meets the supply row and the 0.20% design
+target.
 
-The supply bench and the ota bench of this configuration have not run at
-the crossings on this circuit (``make crossings``). They are listed in
-``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Frequency at 1.8 V
+     - Shift at 1.62 V
+     - Shift at 1.98 V
+   * - slow_hot
+     - 6.202 MHz
+     - -0.066%
+     - +0.059%
+   * - fast_hot_low
+     - 9.903 MHz
+     - -0.129%
+     - +0.119%
+   * - sf
+     - 8.026 MHz
+     - -0.111%
+     - +0.102%
+   * - fs
+     - 7.946 MHz
+     - -0.059%
+     - +0.093%
+   * - slow_passives_low_cold
+     - 10.767 MHz
+     - -0.153%
+     - +0.120%
+   * - slow_passives_low_hot
+     - 10.242 MHz
+     - -0.116%
+     - +0.093%
+   * - fast_passives_high_cold
+     - 6.306 MHz
+     - -0.084%
+     - +0.047%
+   * - fast_passives_high_hot
+     - 5.997 MHz
+     - -0.108%
+     - +0.094%
+
+The frequency column is the bench's value at 1.8 V, which at each crossing
+runs at that crossing's process, temperature and passives. Its spread, 6.0
+to 10.8 MHz, follows the passives' corners, as planned.

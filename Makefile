@@ -3,16 +3,31 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
 
-.PHONY: sim test pytest signoff blocks crossings mismatch clean layout layout_png supply_budget
+.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget
 
 sim:
 	signoff sim signoff/cedro.toml osc --corner tt
 	$(PYTHON) -m cedro_meas.plot $(SIM_RUN)/osc.data doc/osc_tt.png
 
-test: pytest signoff
+test: pytest model_test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The real-number model's testbenches, cedro_tb in Icarus and Verilator and the reset test in Icarus
+MODEL := build/model
+MODEL_SOURCES := model/cedro.sv
+MODEL_CASE := +run=tests/cases/model_tt.par
+VERILATOR_FLAGS := --binary --timing -Wno-ZERODLY -j 2
+model_test:
+	@mkdir -p $(MODEL)
+	iverilog -g2012 -o $(MODEL)/cedro_tb.vvp $(MODEL_SOURCES) model/cedro_tb.sv
+	vvp -n $(MODEL)/cedro_tb.vvp $(MODEL_CASE)
+	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL)/cedro_tb --top-module cedro_tb $(MODEL_SOURCES) model/cedro_tb.sv > $(MODEL)/verilator.log 2>&1 \
+	  || { tail -n 20 $(MODEL)/verilator.log; exit 1; }
+	$(MODEL)/cedro_tb/Vcedro_tb $(MODEL_CASE)
+	iverilog -g2012 -o $(MODEL)/cedro_reset_tb.vvp $(MODEL_SOURCES) model/cedro_reset_tb.sv
+	vvp -n $(MODEL)/cedro_reset_tb.vvp $(MODEL_CASE)
 
 # Both configurations run whole and side by side. The verdicts are checked
 # after the pending list is printed, so that a failed run still shows it.

@@ -1,0 +1,187 @@
+// Self-checking testbench of the CEDRO model at 1.8 V, running, held and after a vtst step.
+`timescale 1fs/1fs
+
+module cedro_tb;
+
+  localparam real VDD = 1.8;
+  localparam real STEP = 5.0e-3;               // vtst step (V)
+  localparam real TOLERANCE = 1.0e-4;          // period against its equation, relative
+
+  real  vdd = 0.0;
+  real  vtst = 0.0;
+  logic hold = 1'b0;
+  logic clk, state_b, loaded;
+  real  vint, edge_time, half_period, vth, v_held;
+  int   halves;
+
+  cedro_model dut (
+    .vdd(vdd), .vtst(vtst), .hold(hold), .clk(clk), .state_b(state_b), .vint(vint),
+    .halves(halves), .edge_time(edge_time), .half_period(half_period), .vth(vth), .v_held(v_held),
+    .loaded(loaded)
+  );
+
+  // PARAMETERS AT 1.8 V
+  function automatic real point(string name, int index);
+    int slot = dut.index_of(name);
+    return dut.values[slot][index];
+  endfunction
+
+  function automatic real parameter_at(string name);
+    int slot = dut.index_of(name);
+    return dut.counts[slot] == 3 ? dut.values[slot][1] : dut.values[slot][0];
+  endfunction
+
+  function automatic real side(string name, int b);
+    string full;
+    if (b != 0) full = $sformatf("%s_b", name);
+    else full = $sformatf("%s_a", name);
+    return parameter_at(full);
+  endfunction
+
+  // EQUATIONS
+  function automatic real ramp_time(int b, real level);
+    return side("tau", b) * $ln((VDD - side("v0", b)) / (VDD - level));
+  endfunction
+
+  function automatic real table_delay(real slope);
+    int last = dut.counts[dut.index_of("cmp_slope")] - 1;
+    real x = $ln(slope);
+    real x0, x1;
+    if (slope <= point("cmp_slope", 0)) return point("cmp_delay", 0);
+    for (int i = 1; i <= last; i++) begin
+      x0 = $ln(point("cmp_slope", i - 1));
+      x1 = $ln(point("cmp_slope", i));
+      if (x <= x1) return point("cmp_delay", i - 1) + (x - x0) / (x1 - x0) * (point("cmp_delay", i) - point("cmp_delay", i - 1));
+    end
+    return point("cmp_delay", last);
+  endfunction
+
+  // With the loop settled each sample equals vref, moved by the chopped offset, the charge on sum
+  // and the OTA's finite gain. The comparator delay drops out.
+  function automatic real running_period(real integrator, real test);
+    real period = 0.0;
+    real target;
+    for (int b = 0; b < 2; b++) begin
+      target = parameter_at("vref_ratio") * VDD + (b != 0 ? -1.0 : 1.0) * parameter_at("ota_offset")
+             - parameter_at("q_sum") - (integrator - parameter_at("vint_mid")) / parameter_at("ota_gain");
+      period += ramp_time(b, target - side("v_inj", b)) + parameter_at("t_lag") + parameter_at("t_skew");
+    end
+    return period;
+  endfunction
+
+  function automatic real held_threshold(real test);
+    return parameter_at("th_vdd") * VDD + parameter_at("th_int") * parameter_at("vint_hold")
+         + parameter_at("th_tst") * test + parameter_at("cmp_offset");
+  endfunction
+
+  function automatic real held_delays(int b);
+    return table_delay((VDD - held_threshold(0.0)) / side("tau", b)) + parameter_at("t_track") + parameter_at("t_skew");
+  endfunction
+
+  function automatic real held_period();
+    return ramp_time(0, held_threshold(0.0)) + ramp_time(1, held_threshold(0.0)) + held_delays(0) + held_delays(1);
+  endfunction
+
+  function automatic real relative(real value, real reference);
+    return (value - reference) / reference;
+  endfunction
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // PHASE SEQUENCE
+  int  toggles = 0;
+  int  recorded = 0;                           // half periods checked and stored
+  real last_edge = 0.0;
+  real last_half [2];
+  real last_vint [2];
+
+  always @(clk) begin
+    if (halves > 0) begin
+      toggles++;
+      if (toggles != halves) $fatal(1, "toggle %0d at half period %0d", toggles, halves);
+      if (state_b !== ~clk) $fatal(1, "state_b is not the inverse of clk after half period %0d", halves);
+      if (clk !== (halves % 2 == 0)) $fatal(1, "half period %0d ends in the wrong state", halves);
+      if (magnitude($realtime * 1.0e-15 - edge_time) > 1.0e-15) $fatal(1, "edge %0d is not at its edge time", halves);
+      if (magnitude(edge_time - last_edge - half_period) > 1.0e-12 * half_period)
+        $fatal(1, "edge %0d does not follow its half period", halves);
+
+      // The ramp must reach the held value, less its injection, one track switch lag before the sample.
+      if (magnitude(relative(ramp_time(state_b ? 0 : 1, v_held - side("v_inj", state_b ? 0 : 1))
+                             + parameter_at("t_lag") + parameter_at("t_skew"), half_period)) > 1.0e-9)
+        $fatal(1, "half period %0d does not match its held value", halves);
+
+      last_edge = edge_time;
+      last_half[state_b ? 0 : 1] = half_period;
+      last_vint[state_b ? 0 : 1] = vint;
+      recorded = halves;
+    end
+  end
+
+  // The sequence waits for the checks above, never on the model's own count, to avoid a race.
+  task automatic run_to(int count);
+    wait (recorded >= count);
+  endtask
+
+  function automatic real period();
+    return last_half[0] + last_half[1];
+  endfunction
+
+  // SEQUENCE
+  real settled, expected, held, shift, after;
+  int  base;
+
+  initial begin
+    vdd = VDD;
+
+    // running
+    run_to(300);
+    settled = period();
+    expected = running_period((last_vint[0] + last_vint[1]) / 2.0, 0.0);
+    if (magnitude(relative(settled, expected)) > TOLERANCE)
+      $fatal(1, "settled period %.6f ns against %.6f ns from the equation", settled * 1e9, expected * 1e9);
+    $display("running: %.6f ns, equation %.6f ns", settled * 1e9, expected * 1e9);
+
+    // held
+    @(negedge clk) hold = 1'b1;
+    run_to(halves + 21);
+    held = period();
+    if (magnitude(vint - parameter_at("vint_hold")) > 1.0e-12) $fatal(1, "vint is not vint_hold in hold");
+    if (magnitude(relative(held, held_period())) > TOLERANCE)
+      $fatal(1, "held period %.6f ns against %.6f ns from the equation", held * 1e9, held_period() * 1e9);
+    if (magnitude(vth - held_threshold(0.0)) > 1.0e-12) $fatal(1, "vth is not the held threshold");
+    if (magnitude(held - ramp_time(0, vth) - ramp_time(1, vth) - held_delays(0) - held_delays(1)) > 1.0e-12)
+      $fatal(1, "the held period does not carry both comparator delays");
+    $display("held: %.6f ns, equation %.6f ns", held * 1e9, held_period() * 1e9);
+
+    // vtst step, running
+    @(negedge clk) hold = 1'b0;
+    run_to(halves + 400);
+    settled = period();
+    @(negedge clk) vtst = STEP;
+    base = halves + 1;
+    run_to(base + 2);
+    shift = period() - settled;
+    if (magnitude(shift) < 0.5 * 2.0 * side("tau", 0) * parameter_at("th_tst") * STEP / (VDD - vth))
+      $fatal(1, "the vtst step moved the period by only %.3f ps", shift * 1e12);
+    run_to(base + 60);
+    after = period() - settled;
+    if (magnitude(after) > 0.1 * magnitude(shift))
+      $fatal(1, "30 periods after the step %.3f ps of %.3f ps remain", after * 1e12, shift * 1e12);
+    run_to(base + 400);
+    expected = running_period((last_vint[0] + last_vint[1]) / 2.0, STEP);
+    if (magnitude(relative(period(), expected)) > TOLERANCE)
+      $fatal(1, "period after the step %.6f ns against %.6f ns from the equation", period() * 1e9, expected * 1e9);
+    $display("vtst step: first period %.3f ps, after 30 periods %.4f ps", shift * 1e12, after * 1e12);
+
+    $display("PASS cedro_tb: %0d half periods", halves);
+    $finish;
+  end
+
+  initial begin
+    #1ms;
+    $fatal(1, "cedro_tb did not finish within 1 ms");
+  end
+
+endmodule

@@ -89,16 +89,17 @@ within 1 us (`doc/failures.rst`).
 
 ```
 make sim         # the oscillator at tt, and its waveform plot doc/osc_tt.png
-make test        # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make test        # unit tests, the model's testbenches, then signoff run on each configuration in signoff/, then signoff/pending
 make crossings   # block benches and the supply bench at the corner crossings, outside CI
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
 make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI
+make model_test  # the real-number model's testbenches in Icarus Verilog and Verilator
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs `signoff`, the project's
 sign-off tool, on the PATH, together with ngspice and the sky130A PDK under
-`$PDK_ROOT`. The last line that `signoff run` prints is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+`$PDK_ROOT`, and Icarus Verilog and Verilator for the model. The last line
+that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which `make test` prints. It ends with the wall
 and CPU time of each sign-off run, with its simulations, and their total.
 
@@ -109,7 +110,8 @@ and CPU time of each sign-off run, with its simulations, and their total.
 | `circuits/` | one subcircuit a file, `cedro.sp` is the top cell |
 | `benches/` | ngspice decks of the sign-off benches, and `benches/blocks/` for block design benches |
 | `cedro_meas/` | measurement code: edges, periods, jitter, worst case, the period equation, and the bench post scripts |
-| `tests/` | unit tests of `cedro_meas` |
+| `model/` | the real-number SystemVerilog model, its run top and its testbenches |
+| `tests/` | unit tests of `cedro_meas` and the model runs, with their inputs in `tests/cases/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `layout/` | the Magic script of the timing core and its picture script |
 | `doc/` | design review, design failures, corner crossings, plots |
@@ -178,6 +180,82 @@ listed below in fF, from the netlist that signoff extracts.
 
 The top plate's 14 fF to vss is mostly the edge of the sampling capacitor
 and its cancellation capacitors, and adds to Cs.
+
+## Real-number model
+
+`model/cedro.sv` holds `cedro_model`, a real-number SystemVerilog model that
+steps one half period at a time. At the start of each half period it takes
+vdd, vtst and hold, sets vth from the divider and vint, finds the crossing of
+the active ramp, adds cmp1's delay from its slope, the track switch and the
+skew, and takes the held sample. At the edge it moves vint by the transfer,
+unless hold is high, in which case vint sits at vint_hold. The edge is placed
+at the unquantised edge time (1 fs precision), and the record carries that
+time exactly. The same source runs in Icarus Verilog (`-g2012`, 12 and 13) and
+Verilator (`--binary --timing`, 5.032 and 5.046), and both give the same
+record to the last bit, because the noise comes from the model's own
+xorshift64* generator and only `$ln`, `$exp`, `$sqrt` and `$cos` are used.
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vtst | input real | supply and threshold test pin, read at the start of each half period |
+| hold | input | high holds vint at vint_hold and stops the transfers |
+| clk | output | high in state A |
+| state_b | output | high in state B |
+| vint | output real | integrator output after the last transfer, within 0 to vdd |
+| halves, edge_time, half_period, vth, v_held | output | count, end time (s), length (s), threshold and held sample of the last half period |
+| loaded | output | high once the parameter file is read |
+
+The model reads its parameters from the file named by `+run=FILE`, one
+`name value ...` line each, in SI units. A missing or unknown name, a wrong
+count of values or a field that is not a number stops the run with `$fatal`.
+A parameter with three values is given at the three supplies of the `supply`
+line and follows vdd on the quadratic through them. One value is a constant.
+
+- Three values: supply (rising).
+- One or three values: vref_ratio, th_vdd, th_int, th_tst, tau_a, tau_b, v0_a,
+  v0_b, cmp_offset, t_track, t_lag, t_skew, v_inj_a, v_inj_b, cs_ci, ota_gain,
+  ota_offset, vint_mid, q_sum, vint_hold.
+- One value: ramp_noise, noise_white, noise_corner, noise_lowest, seed,
+  vint_start.
+- A table of 5 to 16 points: cmp_slope (V/s, rising) and cmp_delay (s), read
+  by linear interpolation in log(slope) and clamped at the ends.
+- Run controls, one value each, read only by `model/cedro_run.sv`: run_vdd,
+  run_halves, run_hold and run_vtst are required, and run_step_time with
+  run_step_size, and run_release_time, are optional.
+
+The threshold noise is white (noise_white rms per crossing) plus a 1/f part
+whose density equals the white density at noise_corner. The 1/f part is a sum
+of first-order lowpass sequences, three poles a decade from noise_lowest (the
+inverse of the record length, for example) up to half the crossing rate. The
+ramp noise is a white level error of ramp_noise rms, seen by cmp1 and by the
+sample alike, so the loop cannot correct it. Both are off at zero.
+
+`model/cedro_run.sv` runs the model from a run file and writes the record
+given by `+record=FILE`, a header line and one line a half period: index, edge
+time (s), state (0 for A), half period (s), vth, v_held and vint.
+`cedro_meas/model.py` writes the run file, builds and runs either simulator,
+and reads the record. `make model_test` runs the self-checking `cedro_tb` in
+both simulators and the reset test `cedro_reset_tb` in Icarus, on the
+parameter set `tests/cases/model_tt.par` (R Ct = 122 ns, vth = 0.24 vdd +
+0.4 vint, noise off).
+
+Figures from the model on `tests/cases/model_tt.par` at 1.8 V. The first
+three rows are printed by `make model_test`, and the jitter rows are the
+slopes that the jitter test in `tests/test_model.py` checks.
+
+| Run | Figure |
+|---|---|
+| settled period, running, against the loop equation | 125.1332 ns against 125.1330 ns (1.6e-6) |
+| held period against its equation | 131.8701 ns, exact to rounding |
+| 5 mV step on vtst, first period and 30 periods later | +360.4 ps, +0.68 ps |
+| accumulated jitter slope, 0.5 mV ramp noise, N = 1 to 64 and 16 to 256 | 0.48 and 0.41 |
+| the same, 0.5 mV threshold noise with a 1 MHz corner | 0.26 and 0.08 |
+
+The jitter records hold 10,000 periods each, run in Verilator. At N = 256
+such a record holds few independent spans, so the fit reads low even for pure
+white period jitter, which is why the test checks the ramp noise's slope up to
+N = 64. The loop integrates every error that the sample sees, so the time
+error of threshold noise stays bounded and its accumulated jitter levels off.
 
 ## Notes
 

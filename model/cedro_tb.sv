@@ -58,7 +58,7 @@ module cedro_tb;
 
   // With the loop settled each sample equals vref, moved by the chopped offset, the charge on sum
   // and the OTA's finite gain. The comparator delay drops out.
-  function automatic real running_period(real integrator, real test);
+  function automatic real running_period(real integrator);
     real period = 0.0;
     real target;
     for (int b = 0; b < 2; b++) begin
@@ -69,17 +69,16 @@ module cedro_tb;
     return period;
   endfunction
 
-  function automatic real held_threshold(real test);
-    return parameter_at("th_vdd") * VDD + parameter_at("th_int") * parameter_at("vint_hold")
-         + parameter_at("th_tst") * test + parameter_at("cmp_offset");
+  function automatic real held_threshold();
+    return parameter_at("th_vdd") * VDD + parameter_at("th_int") * parameter_at("vint_hold") + parameter_at("cmp_offset");
   endfunction
 
   function automatic real held_delays(int b);
-    return table_delay((VDD - held_threshold(0.0)) / side("tau", b)) + parameter_at("t_track") + parameter_at("t_skew");
+    return table_delay((VDD - held_threshold()) / side("tau", b)) + parameter_at("t_track") + parameter_at("t_skew");
   endfunction
 
   function automatic real held_period();
-    return ramp_time(0, held_threshold(0.0)) + ramp_time(1, held_threshold(0.0)) + held_delays(0) + held_delays(1);
+    return ramp_time(0, held_threshold()) + ramp_time(1, held_threshold()) + held_delays(0) + held_delays(1);
   endfunction
 
   function automatic real relative(real value, real reference);
@@ -133,12 +132,14 @@ module cedro_tb;
   int  base;
 
   initial begin
+    wait (loaded === 1'b1);
+    if (point("supply", 1) != VDD) $fatal(1, "the parameter set must have 1.8 V as its middle supply");
     vdd = VDD;
 
     // running
     run_to(300);
     settled = period();
-    expected = running_period((last_vint[0] + last_vint[1]) / 2.0, 0.0);
+    expected = running_period((last_vint[0] + last_vint[1]) / 2.0);
     if (magnitude(relative(settled, expected)) > TOLERANCE)
       $fatal(1, "settled period %.6f ns against %.6f ns from the equation", settled * 1e9, expected * 1e9);
     $display("running: %.6f ns, equation %.6f ns", settled * 1e9, expected * 1e9);
@@ -150,7 +151,7 @@ module cedro_tb;
     if (magnitude(vint - parameter_at("vint_hold")) > 1.0e-12) $fatal(1, "vint is not vint_hold in hold");
     if (magnitude(relative(held, held_period())) > TOLERANCE)
       $fatal(1, "held period %.6f ns against %.6f ns from the equation", held * 1e9, held_period() * 1e9);
-    if (magnitude(vth - held_threshold(0.0)) > 1.0e-12) $fatal(1, "vth is not the held threshold");
+    if (magnitude(vth - held_threshold()) > 1.0e-12) $fatal(1, "vth is not the held threshold");
     if (magnitude(held - ramp_time(0, vth) - ramp_time(1, vth) - held_delays(0) - held_delays(1)) > 1.0e-12)
       $fatal(1, "the held period does not carry both comparator delays");
     $display("held: %.6f ns, equation %.6f ns", held * 1e9, held_period() * 1e9);
@@ -170,7 +171,7 @@ module cedro_tb;
     if (magnitude(after) > 0.1 * magnitude(shift))
       $fatal(1, "30 periods after the step %.3f ps of %.3f ps remain", after * 1e12, shift * 1e12);
     run_to(base + 400);
-    expected = running_period((last_vint[0] + last_vint[1]) / 2.0, STEP);
+    expected = running_period((last_vint[0] + last_vint[1]) / 2.0);
     if (magnitude(relative(period(), expected)) > TOLERANCE)
       $fatal(1, "period after the step %.6f ns against %.6f ns from the equation", period() * 1e9, expected * 1e9);
     $display("vtst step: first period %.3f ps, after 30 periods %.4f ps", shift * 1e12, after * 1e12);

@@ -213,3 +213,20 @@ def test_ramp_noise_accumulates_and_threshold_noise_does_not(tmp_path, parameter
     assert slopes["ramp"][0] == pytest.approx(0.5, abs=0.06)
     assert slopes["threshold"][1] < 0.25
     assert slopes["threshold"][1] < 0.5 * slopes["ramp"][1]
+
+
+def test_threshold_noise_density_and_corner(tmp_path, parameters, commands):
+    # In hold vint stands still, so vth is the injected threshold noise plus a constant.
+    noisy = dict(parameters, noise_white=[0.5e-3], noise_corner=[1e6], noise_lowest=[80.0])
+    record = run_model("verilator", tmp_path, noisy, dict(RUN, halves=100000, hold=1), command=commands["verilator"])
+    noise = record["vth"] - np.mean(record["vth"])
+    step = np.mean(record["half_period"])
+    length = 1024
+    window = np.hanning(length)
+    segments = noise[: len(noise) // length * length].reshape(-1, length) * window
+    density = np.mean(np.abs(np.fft.rfft(segments, axis=1)) ** 2, axis=0) * 2 * step / np.sum(window ** 2)
+    frequency = np.fft.rfftfreq(length, step)
+    white = 2 * 0.5e-3 ** 2 * step
+    for centre, expected in ((3e5, 1 + 1e6 / 3e5), (1e6, 2.0), (3.5e6, 1 + 1e6 / 3.5e6)):
+        band = (frequency > centre / 1.3) & (frequency < centre * 1.3)
+        assert np.mean(density[band]) / white == pytest.approx(expected, rel=0.15)

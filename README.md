@@ -250,12 +250,17 @@ slopes that the jitter test in `tests/test_model.py` checks.
 | 5 mV step on vtst, first period and 30 periods later | +360.4 ps, +0.68 ps |
 | accumulated jitter slope, 0.5 mV ramp noise, N = 1 to 64 and 16 to 256 | 0.48 and 0.41 |
 | the same, 0.5 mV threshold noise with a 1 MHz corner | 0.26 and 0.08 |
+| threshold noise density in hold over its white part, at 1 MHz and 3.5 MHz | 1.94 and 1.32 (2.00 and 1.29 for 1/f) |
 
 The jitter records hold 10,000 periods each, run in Verilator. At N = 256
 such a record holds few independent spans, so the fit reads low even for pure
 white period jitter, which is why the test checks the ramp noise's slope up to
 N = 64. The loop integrates every error that the sample sees, so the time
 error of threshold noise stays bounded and its accumulated jitter levels off.
+The noise density comes from the threshold test in `tests/test_model.py`
+(100,000 half periods in hold). Below 300 kHz the sum of poles reads about
+10% under an exact 1/f line (9.5 against 11 at 100 kHz), so the test checks
+the density at 0.3, 1 and 3.5 MHz.
 
 ## Notes
 

@@ -7,12 +7,20 @@ CEDRO recovery from a forced start
 
 * The supply is up at the first step and vint starts at 0 or at vdd, with
 * Ci charged so that sum sits at vref. With dead=1 capa and cmp1's output
-* also start at vdd while the latch comes up in state A, the dead state of an
-* edge-triggered toggle. The loop must leave each of them by itself.
+* also start at vdd with the latch in state A and the watchdog timer empty,
+* the dead state of an edge-triggered toggle. The loop must leave each of
+* them by itself.
 vsupply vdd 0 {vdd}
 x1 vdd 0 clk 0 0 cedro
 .ic v(x1.vint)={rail*vdd} v(x1.sum)={0.4*vdd}
 .ic v(x1.xcore.capa)={dead*vdd} v(x1.ramp)={dead*vdd} v(x1.cmp)={dead*vdd}
+.ic v(x1.xlogic.slave_a)=0 v(x1.xlogic.master_a)={dead*vdd} v(x1.xlogic.timer)=0
+
+* The dead start solves an operating point with these nodes held, so that
+* the bias, vth, cmp1's own nodes and the rest of the logic agree with them.
+* From uic those nodes start at 0, and cmp1 fell and rose again as the bias
+* started, which toggled the latch without the watchdog.
+.csparam dead={dead}
 
 * RESISTOR COPY
 vcopy copy_supply 0 {vdd}
@@ -30,7 +38,11 @@ save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-tran 50p 6.5u 0 0.5n uic
+if dead > 0.5
+  tran 50p 6.5u 0 0.5n
+else
+  tran 50p 6.5u 0 0.5n uic
+end
 set wr_singlescale
 set wr_vecnames
 wrdata recover.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)

@@ -448,5 +448,59 @@ now names the equation). The planted watchdog fault was not caught,
 because from the forced dead state the extracted core recovered in 0.66 us
 without the watchdog.
 
-Not fixed yet: the equation's 2% bound stays. The three rows and the fault are
-listed in ``signoff/pending``.
+Not fixed yet: the equation's 2% bound stays. The three rows are listed in
+``signoff/pending``. The fault is caught again (next entry).
+
+Forced dead state left without the watchdog
+-------------------------------------------
+
+The recover bench forced capa, ramp and cmp to vdd under uic, so every other
+node started at 0. With the watchdog fault applied, the extracted core left
+that state in 0.691 us (``signoff sim signoff/cedro.toml recover --corner tt
+--at dead=1`` on e5f4ee4 with ``tests/faults/watchdog_clear_inverted.patch``
+in a scratch worktree, extracted core). We reran the same deck by hand for
+2 us with the bias, vth, cmp1's own nodes and the latch saved, and found this
+sequence:
+
+- the first time steps pulled pbias up to 1.72 V, so the bias was off and cmp1 had
+  no tail current;
+- cmp1's first stage started at 0 and its second stage near 1 V, so cmp fell
+  below half supply after 0.17 ns, while ramp and capa shared charge down to
+  about 1.5 V;
+- the bias started about 33 ns later, cmp rose again at 34.2 ns with ramp at
+  1.55 V and vth at 0.23 V, and that edge toggled the latch to state B at
+  35.5 ns.
+
+The timer never charged, so the watchdog had no part in it. The forced start
+was not a dead state but a cmp1 pulse that the toggle took as a trip.
+
+Fix: with dead=1 the bench starts the transient from an operating point
+instead of uic. capa, ramp and cmp are held at vdd, vint at 0 and sum at
+0.4 vdd, with slave_a low, master_a high and the timer empty, which is state A
+just after a toggle. The bias, vth, cmp1's own nodes and the rest of the logic
+take their values from that point (pbias 0.52 V, vth 0.43 V, cmp1's first
+stage at vdd). The runs with vint at 0 and at vdd still start from uic.
+
+The figures below are from the recover bench at tt on bc4c0a0, extracted
+core. The runs without the fault are ``signoff sim signoff/cedro.toml recover
+--corner tt -j 2``, and the run with the fault is the fault check of
+``signoff run signoff/cedro.toml --only faults``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settling time
+   * - vint at 0 (recover_vint)
+     - 0.703 us
+   * - vint at vdd (recover_vint)
+     - 1.113 us
+   * - Dead state (recover_dead)
+     - 0.730 us
+   * - Dead state, watchdog fault
+     - 6.5 us, no clock edge in the whole run
+
+In the dead-state run without the fault, the watchdog fires and clk has its
+first edge after 216 ns, and the loop then settles as from the other starts.
+The runs with vint at 0 and at vdd give the 0.70 and 1.11 us that the README
+lists from before the change.

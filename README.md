@@ -75,7 +75,7 @@ the units were trimmed for the extraction
 | OTA phase margin (ota_phase_margin) | at least 50 deg | 62.0 deg | 65.6 deg | 56.3 deg | met |
 | Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | met |
 | Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.70 us, 1.11 us | | | met, extracted |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.69 us | | | met, extracted |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.73 us | | | met, extracted |
 | Release of hold after a toggle (release_step) | -20% to +1% | -0.48% | -0.56% | no figure | pending at fast_hot |
 | Model against transistors (model_period) | within 0.5% | | | | no model yet |
 | Timing core, extracted (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.003 MHz | | | met, SIGNOFF PASS |

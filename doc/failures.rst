@@ -462,8 +462,8 @@ in a scratch worktree, extracted core). We reran the same deck by hand for
 2 us with the bias, vth, cmp1's own nodes and the latch saved, and found this
 sequence:
 
-- the first time steps pulled pbias up to 1.72 V, so the bias was off and cmp1 had
-  no tail current;
+- the first time steps pulled pbias up to 1.72 V, so the bias was off and
+  cmp1 had no tail current;
 - cmp1's first stage started at 0 and its second stage near 1 V, so cmp fell
   below half supply after 0.17 ns, while ramp and capa shared charge down to
   about 1.5 V;
@@ -472,7 +472,11 @@ sequence:
   35.5 ns.
 
 The timer never charged, so the watchdog had no part in it. The forced start
-was not a dead state but a cmp1 pulse that the toggle took as a trip.
+was not a dead state but a cmp1 pulse that the toggle took as a trip. The
+schematic core of the same commit left it too, and sooner. In a 60 ns run of
+the same deck by hand (schematic core, fault applied) cmp fell at 0.06 ns and
+rose at 1.38 ns, and the latch toggled at 2.23 ns without waiting for the
+bias. The extraction moved the toggle to the bias start but did not cause it.
 
 Fix: with dead=1 the bench starts the transient from an operating point
 instead of uic. capa, ramp and cmp are held at vdd, vint at 0 and sum at
@@ -483,8 +487,8 @@ stage at vdd). The runs with vint at 0 and at vdd still start from uic.
 
 The figures below are from the recover bench at tt on bc4c0a0, extracted
 core. The runs without the fault are ``signoff sim signoff/cedro.toml recover
---corner tt -j 2``, and the run with the fault is the fault check of
-``signoff run signoff/cedro.toml --only faults``.
+--corner tt -j 2``, and the run with the fault is the faulted copy that
+``signoff run signoff/cedro.toml --only faults`` simulates.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +508,7 @@ In the dead-state run without the fault, the watchdog fires and clk has its
 first edge after 216 ns, and the loop then settles as from the other starts.
 The runs with vint at 0 and at vdd give the 0.70 and 1.11 us that the README
 lists from before the change.
+
+The new start behaves the same on the schematic core. The same deck by hand
+on bc4c0a0 gives 0.754 us with the watchdog firing after 216 ns, and 6.5 us
+with the fault (schematic core).

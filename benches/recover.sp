@@ -18,8 +18,8 @@ x1 vdd 0 clk 0 0 cedro
 
 * The dead start solves an operating point with these nodes held, so that
 * the bias, vth, cmp1's own nodes and the rest of the logic agree with them.
-* From uic those nodes start at 0, and cmp1 fell and rose again as the bias
-* started, which toggled the latch without the watchdog.
+* From uic those nodes start at 0, and cmp1 fell and rose again within the
+* first 35 ns, which toggled the latch without the watchdog.
 .csparam dead={dead}
 
 * RESISTOR COPY

@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
 
-.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget
+.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet
 
 sim:
 	signoff sim signoff/cedro.toml osc --corner tt
@@ -105,3 +105,9 @@ supply_budget:
 	sample=$$($(PYTHON) -m cedro_meas.terms worst $(BUDGET)/supply_tt tt); \
 	echo "tt, mismatch draw $$sample:"; $(PYTHON) -m cedro_meas.terms report $(BUDGET) $(BUDGET) tt $$sample || status=1; \
 	exit $$status
+
+# The datasheet's electrical table and curves, from a whole sign-off run of signoff/cedro.toml
+# and the crossings run. RUN names the run in the datasheet.
+RUN ?= a sign-off run of signoff/cedro.toml
+datasheet:
+	$(PYTHON) -m cedro_meas.datasheet build/signoff/cedro "$(RUN)" build/crossings

@@ -512,3 +512,38 @@ lists from before the change.
 The new start behaves the same on the schematic core. The same deck by hand
 on bc4c0a0 gives 0.754 us with the watchdog firing after 216 ns, and 6.5 us
 with the fault (schematic core).
+
+Model bench: open-loop OTA sweep stalled
+----------------------------------------
+
+The first OTA deck of the model bench swept inn open loop in DC. With the
+kit's models read in ngspice's hsa mode each point of the high-gain region
+needed gmin stepping, and one sweep took over five minutes. Fix: the OTA is
+held at its balance by a 1 GOhm and 1 F loop from its output to inn, as in the
+phase noise bench, and AC at 1 Hz gives its open-loop gain. The deck now takes
+about a second.
+
+Model bench: held equilibrium following vref's settling
+-------------------------------------------------------
+
+The core deck drives cmp1's threshold and reads, from vint's change at each
+transfer, the held value at which the integrator would stand still. After a
+200 ns supply ramp vref was still rising by several mV over the first
+microsecond, because of its decoupling, and the held values that the deck
+read followed it. At 1.8 V the equilibrium came out 12 to 16 mV under vref
+with the step measured across the transfer window only, which left out the
+chopper's charge between transfers, and the model's supply sweep was bent by
+0.26%. Fix: the step is taken from one transfer to the next, and the supply
+steps up in 10 ns with vref and vlow started at their levels by .ic, so they
+are settled from the start. The equilibrium is then 1.0 mV under vref at tt,
+and the model's period lies within 0.1% of the transistor oscillator.
+
+Model bench: oscillator started at the model's vint
+---------------------------------------------------
+
+To shorten the transistor oscillator of the model bench it was started with
+the supply up and vint, vth, vref and sum set by .ic under uic. Its periods
+still needed about 1 us to settle, because the OTA's own nodes started at 0
+and pulled vint away while the bias came up. Fix: the oscillator starts from
+a 0.5 us supply ramp, as the other whole-oscillator benches start from ramps,
+and the bench fails when its last periods still drift by more than 0.05%.

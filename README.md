@@ -262,6 +262,64 @@ The noise density comes from the threshold test in `tests/test_model.py`
 10% under an exact 1/f line (9.5 against 11 at 100 kHz), so the test checks
 the density at 0.3, 1 and 3.5 MHz.
 
+### Model bench
+
+The `model` bench of `signoff/cedro.toml` (`python3 -m cedro_meas.model_bench`)
+takes every parameter of the model from block simulations at the run's corner,
+through the run's header and netlist, with the drawn core from its extraction.
+Nothing is typed in. Its decks are in `benches/model/`.
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| dividers | cedro_vref, cedro_threshold | vref_ratio, th_vdd, th_int, th_tst, at 1.62, 1.8 and 1.98 V |
+| ota | cedro_ota held at balance by a slow loop, and the held integrator | ota_gain, vint_mid, vint_hold, and the OTA's own offset in each chop state |
+| cmp | the drawn core with capa driven by a source | cmp_offset from a DC sweep, cmp_delay at five slopes from 4 to 19 mV/ns |
+| noise | the drawn core's cmp1 held at its trip point, cedro_ramp | noise_white, noise_corner, ramp_noise |
+| core | the drawn core, cmp2, the logic and the integrator, with cmp1's threshold from a driven copy of the divider | tau, v0 and v_inj of each capacitor, t_lag, t_skew, t_track, cs_ci, ota_offset and q_sum, at each supply |
+| oscillator | the whole oscillator from a 0.5 us supply ramp | the period that the model is held to |
+
+The core deck runs the threshold first 50 mV and then 35 mV below vref, so
+that the held values lie on both sides of the closed-loop level, and reads
+vint's change from each transfer to the next. The held value at which that
+change is zero is the loop's equilibrium, which carries the OTA's chopped
+offset and the charge that reaches sum between transfers. At the corner's own
+supply the deck runs both levels and gives cs_ci, and at the other two
+supplies it runs one level with that cs_ci. The bench then runs the model in
+Icarus Verilog and Verilator (the settled period, and a noise record of 10,000
+periods), the supply sweep from 1.62 to 1.98 V in 10 mV steps, and prints
+period_error_pct (the model against the transistor oscillator), jitter_slope
+(the fit of accumulated jitter from N = 1 to 1,000), jitter_slope_large_n
+(N = 30 to 1,000), the difference between the two simulators' records, the
+model's frequency change at 1.62 and 1.98 V, and the phase noise that the
+record's growth at N = 1,000 implies for white frequency noise. The bench
+writes `cedro.par`, `sweep.csv` and `jitter.csv` in its run folder, from which
+`make datasheet` draws the datasheet's curves (`doc/datasheet.md`).
+
+There is no synthesised logic, since the phase logic, the latch and the
+non-overlapping clocks are transistor-level gates, so there is no OpenROAD
+flow.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/`, applied by `signoff run`
+to a copy of the project, whose named row must then fail.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| bias_startup_off | the gate of the bias start-up pull-up on vdd in place of vss | bias_startup (signoff/cedro.toml) |
+| watchdog_clear_inverted | the watchdog timer cleared by restart_n in place of restart | recover_dead (signoff/cedro.toml) |
+| ota_mirror_short | the OTA's first-stage mirror drawn at 0.15 um in place of 4 um | ota_gain (signoff/cedro.toml) |
+| layout_open_unit | a track of the layout script stopped one column short, which leaves one unit of capa unconnected | LVS (signoff/cedro_core.toml) |
+
+The OTA fault also moves the model. The model bench on a copy with the patch
+applied (`signoff sim signoff/cedro.toml model --corner tt`, on c742daa but
+with the core deck's levels of 0.7 us in place of 0.85 us) gives an OTA gain of 55.5 dB against 71.1 dB
+(the gain of the amplifier alone, which the model reads), a held equilibrium
+10.3 mV above vref against 1.5 mV below it, and a model frequency of 7.832 MHz
+against 8.000 MHz. The model still follows the transistor oscillator of the
+faulted copy (7.816 MHz, period error -0.21%), and its supply sweep widens to
+-0.31% and +0.24%.
+
 ## Notes
 
 - CPU time. One 9 us osc transient at tt took 192 CPU seconds before KLU

@@ -22,15 +22,17 @@ TRANSFER_END_LEVEL = 0.9
 NOMINAL = 1.8
 SUPPLIES = (1.62, 1.8, 1.98)
 
+# Names in the extracted core, whose nets take the schematic's path with "_" and whose devices are
+# numbered by Magic (checked against the run's netlist by probed_devices)
 SIDES = {
-    "a": {"timing": "v(x1.xcore.capa)", "top": "v(x1.xcore.xsampler.topa)", "reset": "v(x1.rsta)",
+    "a": {"timing": "v(x1.xcore.capa)", "top": "v(x1.xcore.xsampler_topa)", "reset": "v(x1.rsta)",
           "track": "v(x1.tra)", "transfer": "v(x1.xa)",
-          "reset_vth": "@m.x1.xcore.xramp.xna.msky130_fd_pr__nfet_01v8[vth]",
-          "track_vth": "@m.x1.xcore.xsampler.xnta.msky130_fd_pr__nfet_01v8_lvt[vth]"},
-    "b": {"timing": "v(x1.xcore.capb)", "top": "v(x1.xcore.xsampler.topb)", "reset": "v(x1.rstb)",
+          "reset_vth": "@m.x1.xcore.x15.msky130_fd_pr__nfet_01v8[vth]",
+          "track_vth": "@m.x1.xcore.x8.msky130_fd_pr__nfet_01v8_lvt[vth]"},
+    "b": {"timing": "v(x1.xcore.capb)", "top": "v(x1.xcore.xsampler_topb)", "reset": "v(x1.rstb)",
           "track": "v(x1.trb)", "transfer": "v(x1.xb)",
-          "reset_vth": "@m.x1.xcore.xramp.xnb.msky130_fd_pr__nfet_01v8[vth]",
-          "track_vth": "@m.x1.xcore.xsampler.xntb.msky130_fd_pr__nfet_01v8_lvt[vth]"},
+          "reset_vth": "@m.x1.xcore.x11.msky130_fd_pr__nfet_01v8[vth]",
+          "track_vth": "@m.x1.xcore.x53.msky130_fd_pr__nfet_01v8_lvt[vth]"},
 }
 SIGNALS = ["v(vdd)", "v(clk)", "v(x1.sum)", "v(x1.vref)", "v(x1.chop)"] + [
     name for side in SIDES.values() for name in side.values()]
@@ -48,6 +50,7 @@ TITLES = {
     "charge": "Charge onto sum",
     "vref": "vref away from 0.4 vdd",
 }
+FIT_TITLE = "of which the fitted ramp's R Ct"
 SUMS = {
     "total": "Total of the terms",
     "split_change": "Change of the mean half period",
@@ -189,6 +192,12 @@ def split(record, tau):
     return terms
 
 
+def fitted_rc_time(record, tau):
+    """The part of the swing term that the fitted ramp's own R Ct gives against tau."""
+    level, supply = record["timing_at_off"], record["supply"]
+    return level_time(level, supply, record["tau"]) - level_time(level, supply, tau)
+
+
 def mean_terms(records, tau):
     splits = [split(record, tau) for record in records]
     return {name: float(np.mean([terms[name] for terms in splits])) for name in splits[0]}
@@ -256,6 +265,49 @@ def shares(runs, nominal=NOMINAL):
     return table
 
 
+# PROBED DEVICES
+
+PROBE = re.compile(r"@m\.x1\.xcore\.(x\w+)\.m(\w+)\[vth\]")
+
+
+def core_devices(netlist):
+    """Instance lines of the cedro_core subcircuit, by lower-case name."""
+    devices, inside, lines = {}, False, []
+    with open(netlist) as handle:
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "cedro_core"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            devices[fields[0]] = fields[1:]
+    if not devices:
+        raise MeasurementError(f"{netlist}: no cedro_core subcircuit")
+    return devices
+
+
+def probed_devices(netlist):
+    """Check that each probed threshold is one finger of its side's reset or track switch."""
+    devices = core_devices(netlist)
+    for side, names in SIDES.items():
+        for role, gate, model in (("reset_vth", f"rst{side}", "sky130_fd_pr__nfet_01v8"),
+                                  ("track_vth", f"tr{side}", "sky130_fd_pr__nfet_01v8_lvt")):
+            wanted = [name for name, fields in devices.items()
+                      if len(fields) > 4 and fields[4] == model and fields[1] == gate and f"cap{side}" in (fields[0], fields[2])]
+            found = PROBE.fullmatch(names[role])
+            if found is None or found.group(2) != model or found.group(1) not in wanted:
+                raise MeasurementError(f"{names[role]} is not a finger of the switch on {gate}; the netlist has "
+                                       + (", ".join(sorted(wanted)) or "none"))
+
+
 # RUN FILES
 
 def read_records(path):
@@ -280,6 +332,7 @@ def write_records(path, records, frequency):
 def run():
     """Post step of one probe run: the half periods go to terms.csv, a few figures to the log."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    probed_devices(os.path.join(folder, "cells.spice"))
     data = read_wrdata(os.path.join(folder, "supply_terms.data"), SIGNALS)
     records = half_periods(data)
     frequency = clock_frequency(data, records)
@@ -358,6 +411,51 @@ def report(probe, bench, corner, sample=None, tolerance=0.01, agreement=0.03):
     return status
 
 
+def bench_figures(folder):
+    """The figures that a bench's post step printed, by name."""
+    figures = {}
+    with open(os.path.join(folder, "post.log")) as handle:
+        for line in handle:
+            name, equals, value = line.partition("=")
+            if equals:
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    continue
+    return figures
+
+
+def offset(pairs):
+    """Terms of the half period against the period equation, in % of its half period.
+
+    Each pair is a probe run and the osc bench run of the same circuit and corner, whose copies give
+    the equation's R and Ct. The reference R Ct is the equation's, so the swing term carries the
+    fitted ramp's R Ct against it, which is printed on its own line as well.
+    """
+    columns = []
+    for probe, osc in pairs:
+        records = read_records(os.path.join(probe, "terms.csv"))
+        figures = bench_figures(osc)
+        tau = 1e3 * figures["resistance_kohm"] * 1e-15 * figures["ct_ff"]
+        terms = mean_terms(records, tau)
+        reference = terms["reference"]
+        row = {name: 100.0 * terms[name] / reference for name in TERMS}
+        row["fit"] = 100.0 * float(np.mean([fitted_rc_time(record, tau) for record in records])) / reference
+        row["total"] = sum(row[name] for name in TERMS)
+        row["half"] = 100.0 * (half_period_mean(records) / reference - 1.0)
+        row["osc"] = figures["equation_error_pct"]
+        columns.append(row)
+    lines = ["| Term | " + " | ".join(f"run {index + 1}" for index in range(len(columns))) + " |",
+             "|---|" + "---|" * len(columns)]
+    for name, title in [(name, TITLES[name]) for name in TERMS[:5]] + [("fit", FIT_TITLE)] + \
+            [(name, TITLES[name]) for name in TERMS[5:]] + [
+            ("total", "Total of the terms"), ("half", "Mean half period against the equation"),
+            ("osc", "equation_error_pct of the osc bench")]:
+        lines.append(f"| {title} | " + " | ".join(f"{row[name]:+.3f}" for row in columns) + " |")
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv):
     if len(argv) == 2 and argv[1] == "run":
         try:
@@ -374,6 +472,12 @@ def main(argv):
         except (MeasurementError, OSError, ValueError) as error:
             print(f"supply_terms: {error}", file=sys.stderr)
             return 1
+    if len(argv) >= 4 and len(argv) % 2 == 0 and argv[1] == "offset":
+        try:
+            return offset(list(zip(argv[2::2], argv[3::2])))
+        except (MeasurementError, OSError, ValueError, KeyError) as error:
+            print(f"supply_terms: {error}", file=sys.stderr)
+            return 1
     if len(argv) == 4 and argv[1] == "worst":
         try:
             print(worst_sample(argv[2], argv[3]))
@@ -382,7 +486,7 @@ def main(argv):
             print(f"supply_terms: {error}", file=sys.stderr)
             return 1
     print("usage: python3 -m cedro_meas.terms run | report PROBE_FOLDER SUPPLY_FOLDER CORNER [SAMPLE]"
-          " | worst SUPPLY_FOLDER CORNER", file=sys.stderr)
+          " | worst SUPPLY_FOLDER CORNER | offset PROBE_RUN OSC_RUN [PROBE_RUN OSC_RUN ...]", file=sys.stderr)
     return 2
 
 

@@ -16,9 +16,9 @@ set inverter_pw 0.84
 # PASSIVE UNITS
 # Four timing capacitor units a side, the sampling and cancellation capacitors and eight resistor
 # segments a side, as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
-set timing_w 8.75
+set timing_w 8.81
 set sampling_w 9.8
-set cancel_w {1.33 1}
+set cancel_w {1.41 1}
 set resistor_l 30.7
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -232,14 +232,16 @@ proc well_ring {x1 x2 {top 0}} {
 # inverters. Local x runs from the block's outer edge toward the comparator.
 # sum, ramp and top rise straight from their own strips, so they have no channel track to run
 # beside another net. The free slots (-) in the channels keep the timing node, its sampling plate
-# and the two select drives apart.
+# and the two select drives apart. top takes the nfet channel's track nearest the switch, because
+# its strips run beside the cap strips down to that track and capa's reset couples through them
+# onto the held sample.
 proc switch_block {side origin sign} {
     global reset_w reset_fingers track_w track_fingers transfer_nw transfer_pw mux_nw mux_pw inverter_nw inverter_pw
     set ::frame [list $origin $sign]
     set s $side
     set cap cap$s; set top top$s; set rst rst$s; set tr tr$s; set trn tr${s}n; set trd tr${s}d
     set x x$s; set xn x${s}n; set sel sel$s; set seln sel${s}n
-    channels $s [list c0 [list $cap - $seln $xn $trd $trn - $top ramp - sum] \
+    channels $s [list c0 [list $cap - $seln $xn $trd $trn - sum ramp - $top] \
                       c1 [list $rst $x $xn $tr $trn - $sel $seln] \
                       c2 [list sum ramp - $top - - $cap $trn $trd $xn - $seln]]
 
@@ -323,7 +325,9 @@ proc switch_block {side origin sign} {
         set xr [expr {$xr + 0.8}]
     }
     set width [expr {$xr - 0.4}]
-    foreach net [list $rst $tr $x] xr {2.0 2.8 3.6} {
+    # x rises beside the cap riser and rst away from it. x switches only while the timing node is
+    # held in reset, and the fall of rst starts each ramp.
+    foreach net [list $x $tr $rst] xr {2.0 2.8 3.6} {
         riser $net $xr c1 $::block_bottom
         set ::port($net) [list [X $xr] $::block_bottom]
     }
@@ -338,7 +342,9 @@ proc switch_block {side origin sign} {
 # The input pair is interdigitated A B B A between dummies, in its own well on the tail, beside the
 # nfet mirror it loads, which is interdigitated in the same way. The output inverter's halves share
 # one x and its output rises from their drains, away from the second stage's line, to keep the
-# Miller coupling across the inverter low. ramp and vth run with pbias between them.
+# Miller coupling across the inverter low. ramp and vth run with pbias between them, and ramp rises
+# beyond vth, away from the second stage's riser, whose swing at each trip would kick the timing
+# node before it is sampled.
 proc comparator {origin} {
     set ::frame [list $origin 1]
     channels cmp {c0 {diode first - second - out} \
@@ -386,8 +392,8 @@ proc comparator {origin} {
     set out_x [expr {11.2 - (0.15 + 0.29) / 2.0}]
     riser out $out_x c2 c0 $::block_bottom
     set ::port(out) [list [X $out_x] $::block_bottom]
-    riser ramp 15.2 c1 $::line(ramp)
-    lappend ::riser(ramp) [X 15.2]
+    riser ramp 18.4 c1 $::line(ramp)
+    lappend ::riser(ramp) [X 18.4]
     foreach net {pbias vth} xr {16.0 16.8} {
         riser $net $xr c1 $::block_bottom
         set ::port($net) [list [X $xr] $::block_bottom]

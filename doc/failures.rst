@@ -448,5 +448,70 @@ now names the equation). The planted watchdog fault was not caught,
 because from the forced dead state the extracted core recovered in 0.66 us
 without the watchdog.
 
-Not fixed yet: the equation's 2% bound stays. The three rows and the fault are
-listed in ``signoff/pending``.
+The equation's 2% bound stays. The cause of the offset and its fix are the
+next entry.
+
+Timing node coupled onto its own held sample
+--------------------------------------------
+
+The extracted core ran 2.49% above the period equation at tt against 1.25%
+for the schematic (osc bench on e5f4ee4). The split of the half period
+against the equation (``doc/supply_budget.rst``, "Offset from the period
+equation") put 1.07% of that difference on one coupling. Extraction gave
+1.91 fF from capa to topa (and the same on the B side). The reset switch
+pulls capa from 0.4 vdd to 0 about 300 ps after the sample is taken, while
+the top plate floats until its transfer ends, so the coupling lowered the
+held sample by about 6 mV and the loop ended every ramp that much higher.
+The step is a fixed part of vdd, so the supply shift did not show it.
+
+Of the 1.91 fF, 0.83 fF belongs to the track switch itself. The generator
+draws the contact strips of each 2.5 um finger 0.21 um apart across the gate,
+and an extraction of one finger alone gives 0.41 fF from drain to source,
+which the kit's model does not have. The rest was wiring. The top plate's
+track lay 2.7 um below the switch, and its strips ran that far beside the
+capa strips.
+
+Fix, in ``layout/cedro_core.tcl`` and ``circuits/cedro_sampler.sp``:
+
+- The top plate takes the channel track nearest its switch, which cuts capa
+  to topa from 1.91 to 1.48 fF.
+- The transfer gate's riser now runs beside the capa riser and the reset
+  gate's riser moves away from it. capa to rsta falls from 1.21 to 0.47 fF,
+  and capa to xa rises from 0.30 to 1.09 fF, which does no harm because xa
+  switches only while capa is held in reset.
+- cmp1's ramp riser moves from beside its second stage's riser to beyond
+  vth. ramp to the second stage falls from 0.65 to 0.26 fF and ramp to vth
+  rises from 0.65 to 1.25 fF. The loop absorbs a threshold disturbance like
+  any delay inside the ramp.
+- The tran capacitor of the injection pair grows from 1.33 to 1.41 um, which
+  adds 0.49 fF of cancellation against the 1.48 fF that remains. Both charges
+  are a fixed part of vdd. Cutting the device's own part would take a
+  narrower switch, whose lag grows at 1.62 V (design-review R18).
+- The timing units were trimmed from 8.75 to 8.81 um for the shorter ramps.
+
+With these changes the extracted core runs 1.32% above the equation at tt,
+against 1.25% for the schematic, at 8.012 MHz, with Ct = 1005.8 fF
+(``signoff sim signoff/cedro.toml osc --corner tt`` on 2e5a193, extracted).
+The turn-off term is back at -0.068%, beside the schematic's -0.050%. The
+supply bench gives -0.082% and +0.067% at tt against -0.080% and +0.060%
+before (``signoff sim signoff/cedro.toml supply --corner tt --samples 0``,
+extracted). ``signoff run signoff/cedro_core.toml`` passes on the redrawn
+script, with DRC, LVS, the planted layout fault and 8.012 MHz for the core's
+own bench.
+
+At fast_hot the release bench now gives a figure, -0.51%, and its last
+periods lie 1.00% from its form of the equation, whose Ct comes from the ramp
+charge (``signoff sim signoff/cedro.toml release --corner fast_hot``,
+extracted). At tt it gives -0.55%. The startup bench at fast_hot still
+misses. Its settled periods lie 2.33% from the equation with the small-signal
+Ct (3.40% before), so startup_settle reads 7.42 us although the clock
+settles within 1 us (``signoff sim signoff/cedro.toml startup --corner
+fast_hot``, extracted, post step run by hand on the run's waveforms). The
+schematic and the probe have not been run at fast_hot, so that remainder is
+not split yet.
+
+A second capa riser beside the multiplexer, which would have kept the capa
+track in the pfet channel from crossing the top plate's riser, cut capa to
+topa further to 1.34 fF but raised capa to ramp from 0.73 to 1.97 fF. The
+multiplexer output steps at every ramp start, so that riser was not kept
+(Magic extraction of the script with that change, not simulated).

@@ -8,14 +8,16 @@ the track switch opening and the ramp ending, the gap between the timing node
 and its held copy, the charge that reaches sum outside the transfer, and the
 ramp's own start and shape. We split the supply shift into these terms on the
 circuit of main at d4b095e (lvt track switch of design-review R18), as the
-project's supply budget. Every figure below is from the schematic.
+project's supply budget. Every figure of that split is from the schematic.
 
 The whole-oscillator configuration now simulates the extracted core, with
-units trimmed for it and a new cmp2. The split has not been redone on that
-netlist, because the probe reads node names of the schematic hierarchy
-(x1.xcore.xsampler.topa and the devices' thresholds), which the flat
-extraction renames. The extracted supply bench at tt gives -0.080% and
-+0.060%, and its 8 draws -0.127% to +0.087%.
+units trimmed for it and a new cmp2. The supply split below has not been
+redone on that netlist. The probe now reads the extracted core (ba8dee6), and
+its first use there was the split of the offset from the period equation
+(section below). The extracted supply bench at tt gave -0.080% and
++0.060% on e5f4ee4, and its 8 draws -0.127% to +0.087%. On the redrawn core
+of 2e5a193 it gives -0.082% and +0.067% at 8.012 MHz (``signoff sim
+signoff/cedro.toml supply --corner tt --samples 0``, extracted).
 
 How the split is made
 ---------------------
@@ -277,6 +279,198 @@ Notes
   corners without mismatch leave it most of the 0.25% budget.
 * Where the track switch is taken to turn off moves share between the skew and
   the turn-off terms, but not their sum.
+
+Offset from the period equation
+-------------------------------
+
+The osc bench compares the running period with 2 R Ct ln(1/(1 - a)), with R
+and Ct from the held copies of the resistor and the timing node. At e5f4ee4
+the extracted core ran 2.49% above it at tt and the schematic 1.25%
+(``signoff sim signoff/cedro.toml osc --corner tt``, extracted, and the same
+with ``--schematic``). The probe splits the half period against the
+equation in the same way as it splits the supply shift, except that the
+reference R Ct is the equation's. The terms then add up to the equation
+error, and the swing term also carries the fitted ramp's R Ct against the
+equation's, which is shown on its own line.
+``python3 -m cedro_meas.terms offset PROBE_RUN OSC_RUN ...`` prints the
+table from a probe run and the osc run of the same circuit.
+
+The extracted netlist lists every coupling of the timing nodes (Cw lines),
+and none of them is in the schematic. Those of 0.2 fF or more to nets other
+than the supplies are below, in fF, with what switches them. capb, topb and
+the B side mirror the A side within 0.1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - e5f4ee4
+     - 2e5a193
+     - Switched
+   * - capa to topa
+     - 1.91
+     - 1.48
+     - capa's reset, while topa holds the sample
+   * - capa to rsta
+     - 1.21
+     - 0.47
+     - at the ramp start
+   * - capa to trad, tran
+     - 0.98, 0.85
+     - 0.98, 0.86
+     - at the sampling instant, in opposite directions
+   * - capa to ramp
+     - 0.73
+     - 0.73
+     - at the multiplexer change after the ramp start
+   * - capa to capb
+     - 0.36
+     - 0.36
+     - capb's reset at the ramp start
+   * - capa to xa
+     - 0.30
+     - 1.09
+     - only while capa is in reset
+   * - topa to tran, trad
+     - 2.64, 2.40
+     - 2.49, 2.25
+     - with the cancellation pair
+   * - ramp to cmp1's diode, tail, second stage
+     - 1.78, 0.64, 0.65
+     - 1.78, 0.64, 0.26
+     - at cmp1's trip
+   * - ramp to pbias, vth
+     - 1.05, 0.65
+     - 0.15, 1.25
+     - static
+   * - sum to topa
+     - 0.51
+     - 0.50
+     - during the transfer
+
+The devices on these nodes are those of the schematic, except that the reset
+switch is drawn as four fingers of w=2.5 (schematic one device of w=10) and
+the track switch as two of w=2.5 (schematic w=5), with the same total
+drain and source areas. The timing units, the resistor segments, the sampling and
+cancellation capacitors and the switches of the multiplexer and the transfer
+match the schematic's sizes.
+
+Terms at tt and 1.8 V, in % of the equation's half period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Schematic
+     - Extracted
+     - Extracted, no capa to topa
+     - Extracted, couplings to vss
+     - Extracted, redrawn
+   * - Skew
+     - +0.069
+     - +0.059
+     - +0.058
+     - +0.056
+     - +0.057
+   * - Track switch lag
+     - +0.127
+     - +0.129
+     - +0.127
+     - +0.131
+     - +0.129
+   * - Track switch turn-off
+     - -0.050
+     - +0.853
+     - -0.229
+     - -0.097
+     - -0.068
+   * - Ramp start
+     - +1.292
+     - +1.529
+     - +1.526
+     - +1.263
+     - +1.398
+   * - R Ct with the swing
+     - -0.243
+     - -0.048
+     - -0.037
+     - -0.207
+     - -0.150
+   * - of which the fitted ramp's R Ct
+     - -0.397
+     - -0.329
+     - -0.324
+     - -0.345
+     - -0.324
+   * - Integrator input error
+     - -0.245
+     - -0.219
+     - -0.218
+     - -0.245
+     - -0.213
+   * - Charge onto sum
+     - +0.246
+     - +0.161
+     - +0.163
+     - +0.265
+     - +0.138
+   * - vref away from 0.4 vdd
+     - +0.056
+     - +0.026
+     - +0.028
+     - +0.034
+     - +0.027
+   * - Total of the terms
+     - +1.251
+     - +2.491
+     - +1.419
+     - +1.199
+     - +1.317
+   * - osc bench, equation_error_pct
+     - +1.250
+     - +2.491
+     -
+     -
+     - +1.318
+
+The columns come from these runs, each probe run at ``--corner tt --at
+vdd=1.8`` and paired with the osc run of the same netlist:
+
+* schematic: ``signoff sim benches/probe/probe.toml supply_terms`` at
+  e5f4ee4, whose probe still simulated the schematic blocks;
+* extracted: the same command at ba8dee6, where the probe reads the
+  extracted core of e5f4ee4;
+* no capa to topa: the same, with the two couplings from each timing node to
+  its own Cs top plate (1.91 fF each) deleted from the extracted netlist,
+  through ``extracted =`` in the probe's cell entry;
+* couplings to vss: every coupling of capa, capb, ramp and the two top plates
+  to a net other than a supply moved to vss, and those between a timing node
+  and its own top plate or ramp deleted, so that the small-signal Ct stays as
+  it was;
+* redrawn: the same command at 2e5a193, with the fix of ``doc/failures.rst``
+  ("Timing node coupled onto its own held sample").
+
+Notes:
+
+* The whole difference between the drawn core and the schematic is coupling
+  capacitance. With the couplings to switching nets moved to vss, the
+  extracted core lies 0.05% from the schematic, so the drawn devices and the
+  wiring to vss add no more than that.
+* The coupling from capa to its Cs top plate alone set 1.07% of the 1.24%.
+  It appears in the turn-off term. About 300 ps after the sample is taken the
+  reset switch pulls capa from 0.4 vdd to 0, and the coupling carries
+  1.91 fF times that step onto the floating top plate, which lowers the held
+  sample by about 6 mV. The loop then ends every ramp that much higher, about
+  0.66 ns a half period.
+* The rest, about 0.2%, is charge that the other couplings put on the timing
+  node at the start of the ramp (rsta, capb and ramp, which all switch there)
+  and at cmp1's trip (its second stage), seen in the ramp start and the swing
+  terms. The charge-based Ct of the osc bench (ramp_ct_ff) includes the ramp
+  start, which is why it read 1.2% above the small-signal Ct. The fitted
+  ramp's own R Ct lies 0.3 to 0.4% below the equation's in every column.
+* On the redrawn core the turn-off term is back at the schematic's value
+  (-0.068% against -0.050%), and the ramp start and swing terms lie 0.11%
+  and 0.09% above it. The total is 1.32%, 0.07% from the schematic.
 
 Mismatch
 --------

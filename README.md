@@ -143,38 +143,45 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
   centroid and a half turn of the array maps A onto B with its wiring. The
   two charging resistors are sixteen interleaved segments with a dummy at
   each end. Extraction gives capa and capb the same wiring capacitance
-  (75.0 fF each).
+  (75.2 and 75.0 fF).
 - Coupling. sum, ramp and each Cs top plate rise in metal 3 straight from
   their own transistor strips, so they run in no shared channel. sum rises
   between two vss risers and runs under the block row below the ramp line,
   with a vss line between the two and no logic port crossing either. The
   tran and trad risers sit at equal distances on either side of the top
   plate's riser, so their stray capacitance to it cancels as the MIM pair
-  does. vss lines run between the A and B tracks of the capacitor array and
+  does. The top plate's track is the one next to its switch, the reset
+  gate's riser keeps away from the capa riser, and cmp1's ramp riser keeps
+  away from its second stage, because each of these couplings moves the
+  timing node or its held sample once a half period (`doc/failures.rst`). vss lines run between the A and B tracks of the capacitor array and
   between its two rows. cmp1's output rises from the drains of its inverter,
   away from the second stage's line, and pbias runs between ramp and vth.
 - Area: 12,531 um2 (about 110 um by 114 um), signoff's figure
   cedro_core.area_um2.
 
-The timing units are 8.75 um, sized on the extracted core, which runs at
-8.003 MHz at tt (`signoff run signoff/cedro_core.toml`). The schematic alone
+The timing units are 8.81 um, sized on the extracted core, which runs at
+8.012 MHz at tt in the whole oscillator (`signoff sim signoff/cedro.toml osc
+--corner tt` on 2e5a193). The schematic alone
 runs fast, since it lacks the wiring and plate-edge capacitance. Every
 whole-oscillator bench in `signoff/cedro.toml` simulates this extracted core.
 
-The largest couplings of the former drawing (a655cf2) and of this one are
-listed below in fF, from the netlist that signoff extracts.
+The largest couplings of the first drawing (a655cf2), of the redrawn core
+(e5f4ee4) and of the current one (2e5a193) are listed below in fF, from the
+netlist that signoff extracts.
 
-| Nets | Before | After |
-|---|---|---|
-| sum to topa, sum to topb | 3.74 | 0.51 |
-| sum to ramp | 2.45 | 0.08 |
-| sum to every signal net | 17.8 | 2.3 |
-| capa to topa | 4.57 | 1.91 |
-| capa to capb | 3.70 | 0.36 |
-| ramp to vth | 2.40 | 0.65 |
-| cmp1 output to its second stage | 4.64 | 0.87 |
-| selan to xan (mux select to transfer drive) | 5.18 | 1.19 |
-| topa to vss | 13.0 | 13.9 |
+| Nets | a655cf2 | e5f4ee4 | 2e5a193 |
+|---|---|---|---|
+| sum to topa, sum to topb | 3.74 | 0.51 | 0.50 |
+| sum to ramp | 2.45 | 0.08 | 0.08 |
+| sum to every signal net | 17.8 | 2.3 | 2.4 |
+| capa to topa | 4.57 | 1.91 | 1.48 |
+| capa to rsta | | 1.21 | 0.47 |
+| capa to capb | 3.70 | 0.36 | 0.36 |
+| ramp to vth | 2.40 | 0.65 | 1.25 |
+| ramp to cmp1's second stage | | 0.65 | 0.26 |
+| cmp1 output to its second stage | 4.64 | 0.87 | 0.87 |
+| selan to xan (mux select to transfer drive) | 5.18 | 1.19 | 1.19 |
+| topa to vss | 13.0 | 13.9 | 13.7 |
 
 The top plate's 14 fF to vss is mostly the edge of the sampling capacitor
 and its cancellation capacitors, and adds to Cs.

@@ -502,9 +502,10 @@ own bench.
 At fast_hot the release bench now gives a figure, -0.51%, and its last
 periods lie 1.00% from its form of the equation, whose Ct comes from the ramp
 charge (``signoff sim signoff/cedro.toml release --corner fast_hot``,
-extracted). At tt it gives -0.55%. The startup bench at fast_hot still
-misses. Its settled periods lie 2.33% from the equation with the small-signal
-Ct (3.40% before), so startup_settle reads 7.42 us although the clock
+extracted). At tt and slow_cold it gives -0.55% and -0.63% (the same command
+with ``--corner tt,slow_cold``), so release_step leaves the pending list.
+The startup bench at fast_hot still misses. Its settled periods lie 2.33%
+from the equation with the small-signal Ct (3.40% before), so startup_settle reads 7.42 us although the clock
 settles within 1 us (``signoff sim signoff/cedro.toml startup --corner
 fast_hot``, extracted, post step run by hand on the run's waveforms). The
 schematic and the probe have not been run at fast_hot, so that remainder is

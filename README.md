@@ -82,8 +82,17 @@ the units were trimmed for the extraction
 
 The recovery rows run at tt only. The start-up rows miss because every settled
 period must also lie within 2% of the period equation, and the extracted core
-runs 2.5% to 3.5% above it at tt and fast_hot, although its clock settles
-within 1 us (`doc/failures.rst`).
+of beb0119 runs 2.5% to 3.5% above it at tt and fast_hot, although its clock
+settles within 1 us (`doc/failures.rst`).
+
+The core was redrawn since (2e5a193) to cut the coupling of each timing node
+onto its held sample, and the CI run has not been repeated on it. Single runs
+of the redrawn core (extracted) give 8.012 MHz and +1.32% against the
+equation at tt, a supply shift of -0.082% and +0.067% at tt, release_step of
+-0.55%, -0.63% and -0.51% at tt, slow_cold and fast_hot, and startup_settle
+still 7.42 us at fast_hot, whose settled periods lie 2.33% above the
+equation. `cedro_core` passes on it with 8.012 MHz. The commands are in
+`doc/failures.rst`.
 
 ## Use
 

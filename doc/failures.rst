@@ -509,7 +509,10 @@ from the equation with the small-signal Ct (3.40% before), so startup_settle rea
 settles within 1 us (``signoff sim signoff/cedro.toml startup --corner
 fast_hot``, extracted, post step run by hand on the run's waveforms). The
 schematic and the probe have not been run at fast_hot, so that remainder is
-not split yet.
+not split yet. After the low plateaus at tt the startup bench gives 0 us,
+with the settled periods 1.32% from the equation (``signoff sim
+signoff/cedro.toml startup --corner tt --at plateau=1``, extracted), so
+startup_plateau is met at tt. It has not been rerun at slow_cold.
 
 A second capa riser beside the multiplexer, which would have kept the capa
 track in the pfet channel from crossing the top plate's riser, cut capa to

@@ -314,7 +314,7 @@ def core_measure(folder, supply, levels, stop, gain=None):
 
 # TRANSISTOR OSCILLATOR
 
-OSC_STOP = 2.8e-6
+OSC_STOP = 3.4e-6
 OSC_PERIODS = 6
 OSC_DRIFT = 5e-4
 

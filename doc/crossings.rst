@@ -46,7 +46,9 @@ Block benches
 Every bench of the configuration ran at all eight crossings with the extracted
 timing core, on the circuit of main at e5f4ee4 (``make crossings``, which runs
 ``signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply``).
-The worst of the eight is given.
+The worst of the eight is given. The core was redrawn after this run (fb535bb,
+coupling of each timing node onto its held sample cut, units 8.81 um), and the
+crossings have not been rerun on the redrawn core.
 
 .. list-table::
    :header-rows: 1

@@ -118,12 +118,21 @@ def electrical_table(values, run_name, limits):
 
 # PLOTS
 
-def plot_supply(run, values, path):
+def new_figure(width, height):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(width, height))
 
-    figure, axes = plt.subplots(figsize=(6, 3.6))
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+def plot_supply(run, values, path):
+    figure, axes = new_figure(6, 3.6)
     shifts = {}
     for where, value, _ in values.get("supply_shift", []):
         shifts.setdefault(corner_of(where), []).append(value)
@@ -139,39 +148,27 @@ def plot_supply(run, values, path):
     axes.set_ylabel("Frequency change from 1.8 V (%)")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_corners(values, crossing_values, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     points = [(corner_of(where), value) for where, value, _ in values.get("freq_corners", [])]
     if crossing_values is not None:
         points += [(corner_of(where), value) for where, value, _ in crossing_values.get("freq_crossings", [])]
     if not points:
         raise MeasurementError("no frequency at the corners in the run")
-    figure, axes = plt.subplots(figsize=(6, 3.2))
+    figure, axes = new_figure(6, 3.2)
     names = [name for name, _ in points]
     axes.barh(range(len(points)), [value for _, value in points], color="0.6")
     axes.set_yticks(range(len(points)), names, fontsize=7)
     axes.axvline(5.6, color="k", lw=0.8)
     axes.axvline(11.6, color="k", lw=0.8)
     axes.set_xlabel("Frequency at 1.8 V (MHz)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_jitter(run, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5, 3.4))
+    figure, axes = new_figure(5, 3.4)
     for corner in CORNERS:
         jitter = read_columns(run / "spec" / "model" / corner / "jitter.csv")
         axes.loglog(jitter["periods"], 1e12 * jitter["sigma"], "o-", ms=3, label=corner)
@@ -183,9 +180,7 @@ def plot_jitter(run, path):
     axes.set_ylabel("Accumulated jitter (ps rms)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 def period_trace(path, names, start_node="v(vdd)"):
@@ -196,11 +191,7 @@ def period_trace(path, names, start_node="v(vdd)"):
 
 
 def plot_startup(run, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 3.4))
+    figure, axes = new_figure(6, 3.4)
     for corner in CORNERS:
         data, times, spans = period_trace(run / "spec" / "startup" / corner / "startup.data",
                                           ["v(vdd)", "v(clk)"])
@@ -214,17 +205,11 @@ def plot_startup(run, path):
     axes.set_ylabel("Period from settled (%)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_step(run, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 3.4))
+    figure, axes = new_figure(6, 3.4)
     for corner in CORNERS:
         data, times, spans = period_trace(run / "spec" / "ief" / corner / "ief.data",
                                           ["v(vdd)", "v(clk)", "v(step)", "v(hold)"])
@@ -239,9 +224,7 @@ def plot_step(run, path):
     axes.set_ylabel("Period change (ps)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 # DOCUMENT

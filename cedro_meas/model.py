@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cedro_meas.waveform import MeasurementError
+from cedro_meas.waveform import MeasurementError, number_rows
 
 MODEL = Path(__file__).resolve().parent.parent / "model"
 SOURCES = [MODEL / "cedro.sv", MODEL / "cedro_run.sv"]
@@ -122,20 +122,10 @@ def read_record(path, halves=None):
     if len(lines) < 2:
         raise MeasurementError(f"{path}: empty record")
 
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
+    data = number_rows(path, lines[1:], len(COLUMNS))
     record = {name: data[:, column] for column, name in enumerate(COLUMNS)}
 
-    count = len(rows)
+    count = len(data)
     if halves is not None and count != halves:
         raise MeasurementError(f"{path}: {count} half periods, expected {halves}")
     if np.any(record["index"] != np.arange(count)):

@@ -18,18 +18,7 @@ def read_wrdata(path, names=None, stop=None):
         raise MeasurementError(f"{path}: no waveform")
 
     header = lines[0]
-    columns = len(header)
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != columns:
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
+    data = number_rows(path, lines[1:], len(header))
 
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
@@ -44,6 +33,22 @@ def read_wrdata(path, names=None, stop=None):
         if missing:
             raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     return signals
+
+
+def number_rows(path, lines, columns):
+    """Rows of split text lines as a finite array, numbered from the file's second line."""
+    rows = []
+    for number, fields in enumerate(lines, start=2):
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return data
 
 
 def finite(value, what):

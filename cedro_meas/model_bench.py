@@ -1,5 +1,6 @@
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -249,13 +250,12 @@ def core_half(data, side, other, sample, supply):
             "chop": value_at(data, "v(chop)", 0.5 * (opens + closes)) > half}
 
 
-def core(folder, supply, divider, levels, gain=None):
-    """Ramp, sampler, skew and transfer parameters from the core with its threshold driven.
+def core(folder, supply, divider, levels):
+    """Run the core with its threshold driven at each level, and return the run's end.
 
     vint's change from one transfer to the next, against the held value, gives the held value
     at which the integrator stands still. That change includes the charge that reaches sum
     outside the transfer window (the chopper's), so it is taken from transfer to transfer.
-    With one level the slope is the one given, from a run at two levels.
     """
     vref = divider["vref_ratio"] * supply
     drives = [(vref + offset - divider["th_vdd"] * supply) / divider["th_int"] for offset in levels]
@@ -264,10 +264,12 @@ def core(folder, supply, divider, levels, gain=None):
     params = {"supply": supply, "release": RELEASE, "switch": RELEASE + LEVEL, "stop": stop,
               "drive_low": drives[0], "drive_high": drives[1]}
     simulate(folder, "core", params, ["core.data"])
-    return core_measure(folder, supply, levels, stop, gain)
+    return stop
 
 
 def core_measure(folder, supply, levels, stop, gain=None):
+    """Ramp, sampler, skew and transfer parameters of a core run. With one level the slope of
+    vint's step against the held value is the one given, from a run at two levels."""
     data = read_wrdata(Path(folder) / "core.data", CORE_SIGNALS, stop=stop)
     half = 0.5 * supply
 
@@ -336,23 +338,34 @@ def oscillator(folder, supply):
 
 # PARAMETERS
 
+WORKERS = 4
 LEVELS_TWO = (-0.050, -0.035)
 LEVEL_ONE = (-0.042,)
 
 
 def blocks(folder, corner_supply):
-    """Every block simulation of the model bench, and the model's parameters from them."""
+    """Every block simulation of the model bench, the model's parameters from them, and the
+    transistor oscillator. The long runs go side by side, each one ngspice process on one
+    thread in its own folder."""
     folder = Path(folder)
     divider = {supply: dividers(folder / f"dividers_{supply}", supply) for supply in SUPPLIES}
     amplifier = {supply: ota(folder / f"ota_{supply}", supply) for supply in SUPPLIES}
-    comparator = cmp(folder / "cmp", corner_supply)
-    cores = {corner_supply: core(folder / f"core_{corner_supply}", corner_supply, divider[corner_supply],
-                                 LEVELS_TWO)}
+    levels = {supply: LEVELS_TWO if supply == corner_supply else LEVEL_ONE for supply in SUPPLIES}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        transistor = pool.submit(oscillator, folder / "oscillator", corner_supply)
+        stops = {supply: pool.submit(core, folder / f"core_{supply}", supply, divider[supply], levels[supply])
+                 for supply in SUPPLIES}
+        comparator = pool.submit(cmp, folder / "cmp", corner_supply)
+        transistor, comparator = transistor.result(), comparator.result()
+        stops = {supply: job.result() for supply, job in stops.items()}
+
+    cores = {corner_supply: core_measure(folder / f"core_{corner_supply}", corner_supply, LEVELS_TWO,
+                                         stops[corner_supply])}
     gain = {side: cores[corner_supply][side]["gain"] for side in ("a", "b")}
     for supply in SUPPLIES:
         if supply != corner_supply:
-            cores[supply] = core(folder / f"core_{supply}", supply, divider[supply], LEVEL_ONE, gain)
-    return divider, amplifier, comparator, cores
+            cores[supply] = core_measure(folder / f"core_{supply}", supply, LEVEL_ONE, stops[supply], gain)
+    return divider, amplifier, comparator, cores, transistor
 
 
 def chopped(amplifier, core_result, supply):
@@ -461,7 +474,7 @@ def main():
         raise MeasurementError(f"the corner's supply {supply} V is not one of {SUPPLIES}")
     temperature = float(env["SIGNOFF_TEMP"])
 
-    divider, amplifier, comparator, cores = blocks(folder, supply)
+    divider, amplifier, comparator, cores, transistor = blocks(folder, supply)
     entry = cores[supply]
     estimate = 1.0 / (math.log(1 / (1 - divider[supply]["vref_ratio"])) * (entry["a"]["tau"] + entry["b"]["tau"]))
     noise_result = noise(folder / "noise", supply, estimate)
@@ -471,7 +484,6 @@ def main():
     model.write_run(folder / "cedro.par", table, {})
 
     periods, record, difference, sweep = model_runs(folder / "model", table, supply)
-    transistor = oscillator(folder / "oscillator", supply)
     spans, sigmas, slope, slope_large, phase_noise = jitter(record)
     write_table(folder / "sweep.csv", ["vdd", "period"], sweep)
     write_table(folder / "jitter.csv", ["periods", "sigma"], zip(spans, sigmas))

@@ -300,7 +300,10 @@ vint's change from each transfer to the next. The held value at which that
 change is zero is the loop's equilibrium, which carries the OTA's chopped
 offset and the charge that reaches sum between transfers. At the corner's own
 supply the deck runs both levels and gives cs_ci, and at the other two
-supplies it runs one level with that cs_ci. The bench then runs the model in
+supplies it runs one level with that cs_ci. The three core runs, the
+oscillator and the cmp deck run side by side, four at a time, each ngspice
+process on one thread in its own folder, because the bench starts late in a
+sign-off run when most cores are free. The bench then runs the model in
 Icarus Verilog and Verilator (the settled period, and a noise record of 10,000
 periods), the supply sweep from 1.62 to 1.98 V in 10 mV steps, and prints
 period_error_pct (the model against the transistor oscillator), jitter_slope

@@ -253,7 +253,7 @@ def main(argv):
 
     sheet = doc / "datasheet.md"
     root = doc.parent
-    limits = read_limits([root / "signoff" / "cedro.limits.toml"])
+    limits = read_limits([root / "signoff" / "cedro.limits.toml", root / "signoff" / "cedro.toml"])
     text = fill(sheet.read_text(), "electrical table", electrical_table(values, run_name, limits))
     sheet.write_text(text)
     return 0

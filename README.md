@@ -48,6 +48,16 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) holds the figures of the clean-clone CI run
+of 775d081, with the redrawn core and the model: model_period -0.01%, -0.14%
+and -0.02% at tt, slow_cold and fast_hot, 8.012 MHz at tt, supply shift within
+-0.127% and +0.117% at the corners and -0.119% and +0.073% over the 8 draws.
+`cedro` ended SIGNOFF OPEN (startup_settle missed at fast_hot, 7.42 us) and
+`cedro_core` SIGNOFF PASS, with every planted fault caught. That run took 69
+minutes and 471 CPU minutes, far over the 30 minutes and 200 CPU minutes
+allowed (`signoff/pending`). The table below is still the one of beb0119 and
+has no model column yet.
+
 The whole-oscillator figures below simulate the drawn timing core from its
 extraction (capacitance only), with every other block from its schematic. They
 come from the clean-clone CI run of `make test` on commit beb0119

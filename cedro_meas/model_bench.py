@@ -12,12 +12,12 @@ from cedro_meas import model
 from cedro_meas.edges import crossings
 from cedro_meas.equation import ramp_fit
 from cedro_meas.jitter import accumulated_jitter, jitter_slope
+from cedro_meas.post import read_numbers
 from cedro_meas.waveform import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SUPPLIES = (1.62, 1.8, 1.98)
-BOLTZMANN = 1.380649e-23
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -81,25 +81,11 @@ def simulate(folder, name, params, outputs, extra=""):
     return folder
 
 
-def numbers(path, columns):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise MeasurementError(f"{path}: {len(fields)} fields, expected {columns}")
-        rows.append([float(field) for field in fields])
-    if not rows:
-        raise MeasurementError(f"{path}: empty")
-    return np.array(rows)
-
-
 # DIVIDERS
 
 def dividers(folder, supply):
     simulate(folder, "dividers", {"supply": supply}, ["dividers.data"])
-    row = numbers(Path(folder) / "dividers.data", 5)[-1]
+    row = read_numbers(folder, "dividers.data", 5)[-1]
     return dict(zip(["vref_ratio", "th_vdd", "th_int", "th_tst"], row[1:]))
 
 
@@ -108,7 +94,7 @@ def dividers(folder, supply):
 def ota(folder, supply):
     """Gain, balance level and offset of the integrator's amplifier in each chop state, and vint in hold."""
     simulate(folder, "ota", {"supply": supply}, ["ota.data"])
-    rows = numbers(Path(folder) / "ota.data", 6)
+    rows = read_numbers(folder, "ota.data", 6)
     if len(rows) != 2 or sorted(rows[:, 1]) != [0, 1]:
         raise MeasurementError("the OTA deck did not give both chop states")
     result = {"vint_mid": float(np.mean(rows[:, 3])), "vint_hold": float(np.mean(rows[:, 4])),
@@ -152,7 +138,7 @@ def cmp(folder, supply):
     simulate(folder, "cmp", {"supply": supply, "threshold": threshold, "stop": stop},
              ["cmp_dc.data", "cmp_tran.data"],
              extra=f"vnode xcore.capa 0 dc {threshold:.6g} pwl({pwl})")
-    sweep = numbers(Path(folder) / "cmp_dc.data", 2)
+    sweep = read_numbers(folder, "cmp_dc.data", 2)
     trips = crossings(sweep[:, 0], sweep[:, 1], 0.5 * supply, "rise")
     if len(trips) != 1:
         raise MeasurementError(f"cmp1's DC transfer crosses half the supply {len(trips)} times")
@@ -178,8 +164,8 @@ def noise(folder, supply, frequency):
     equals cmp1's own, whose white floor the sampling raises to 2 sigma^2 / crossing rate.
     """
     simulate(folder, "noise", {"supply": supply}, ["cmp_noise.data", "noise_total.data"])
-    spectrum = numbers(Path(folder) / "cmp_noise.data", 2)
-    cmp_total, ramp_total = numbers(Path(folder) / "noise_total.data", 2)[0]
+    spectrum = read_numbers(folder, "cmp_noise.data", 2)
+    cmp_total, ramp_total = read_numbers(folder, "noise_total.data", 2)[0]
     density = spectrum[:, 1] ** 2
     white = float(np.median(density[(spectrum[:, 0] > 10e6) & (spectrum[:, 0] < 100e6)]))
     above = np.nonzero(density < 2 * white)[0]
@@ -379,8 +365,7 @@ def chopped(amplifier, core_result, supply):
     return 0.5 * (side_sum["b"] - side_sum["a"]), 0.5 * (side_sum["a"] + side_sum["b"])
 
 
-def parameters(divider, amplifier, comparator, cores, noise_result, corner_supply, temperature):
-    nominal = divider[corner_supply]
+def parameters(divider, amplifier, comparator, cores, noise_result, corner_supply):
     table = {"supply": list(SUPPLIES)}
     for name in ("vref_ratio", "th_vdd", "th_int", "th_tst"):
         table[name] = [float(divider[s][name]) for s in SUPPLIES]
@@ -472,13 +457,12 @@ def main():
     supply = round(float(env["SIGNOFF_VDD"]), 3)
     if supply not in SUPPLIES:
         raise MeasurementError(f"the corner's supply {supply} V is not one of {SUPPLIES}")
-    temperature = float(env["SIGNOFF_TEMP"])
 
     divider, amplifier, comparator, cores, transistor = blocks(folder, supply)
     entry = cores[supply]
     estimate = 1.0 / (math.log(1 / (1 - divider[supply]["vref_ratio"])) * (entry["a"]["tau"] + entry["b"]["tau"]))
     noise_result = noise(folder / "noise", supply, estimate)
-    table = parameters(divider, amplifier, comparator, cores, noise_result, supply, temperature)
+    table = parameters(divider, amplifier, comparator, cores, noise_result, supply)
     table["noise_lowest"] = estimate / (2 * JITTER_PERIODS)
     table["seed"] = SEED
     model.write_run(folder / "cedro.par", table, {})

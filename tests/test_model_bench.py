@@ -5,6 +5,7 @@ import pytest
 
 from cedro_meas import model_bench
 from cedro_meas.datasheet import read_values, verdict
+from cedro_meas.post import read_numbers
 from cedro_meas.waveform import MeasurementError
 
 
@@ -36,12 +37,12 @@ def test_numbers_garbled(tmp_path):
     path = tmp_path / "rows.data"
     path.write_text("1 2 3\n4 5\n")
     with pytest.raises(MeasurementError):
-        model_bench.numbers(path, 3)
+        read_numbers(tmp_path, "rows.data", 3)
     path.write_text("")
     with pytest.raises(MeasurementError):
-        model_bench.numbers(path, 3)
+        read_numbers(tmp_path, "rows.data", 3)
     path.write_text("1 2 3\n4 5 6\n")
-    assert model_bench.numbers(path, 3)[1, 2] == 6
+    assert read_numbers(tmp_path, "rows.data", 3)[1, 2] == 6
 
 
 def test_jitter_of_a_random_walk():

@@ -619,3 +619,8 @@ track in the pfet channel from crossing the top plate's riser, cut capa to
 topa further to 1.34 fF but raised capa to ramp from 0.73 to 1.97 fF. The
 multiplexer output steps at every ramp start, so that riser was not kept
 (Magic extraction of the script with that change, not simulated).
+
+At slow_cold a 2.8 us oscillator run still drifted by 0.074% over its last six
+periods (``signoff sim signoff/cedro.toml model --corner slow_cold`` on
+fb535bb), so the bench failed its own check. Fix: the run is 3.4 us, which
+gave a drift of 0.004% at slow_cold on 2c1a430.

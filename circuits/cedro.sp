@@ -18,6 +18,7 @@ xlogic vdd vss cmp window hold pbias rsta rstb sela selb tra trb xa xb chop clk 
 * WIRE LOADS
 * Estimated for nets that cross between blocks, about 2 fF for each 10 um.
 cwsum sum vss 8f
+cwramp ramp vss 4f
 cwvth vth vss 6f
 cwvint vint vss 6f
 cwrsta rsta vss 4f

@@ -37,8 +37,10 @@ xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po_0p69 l=30.7
 xrb8 rb7 capb vss sky130_fd_pr__res_high_po_0p69 l=30.7
 
 * RESET SWITCHES
-* on resistance must stay under 0.1% of the resistor at slow_cold, since vdd*Ron/R is left as the ramp start
-xna capa rsta vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnb capb rstb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Narrow, because the channel charge left on the timing node as the switch opens sets where each
+* ramp starts, and the loop never sees it. At w=10 it pulled the node 6 to 11 mV below ground. The
+* on resistance left as the start, vdd*Ron/R, scales with the supply. Drawn as four fingers.
+xna capa rsta vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb capb rstb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .ends cedro_ramp

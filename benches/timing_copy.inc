@@ -17,3 +17,5 @@ vnode_vlow node_vlow 0 {0.2*vdd}
 vnode xnode_core.capa 0 dc {0.4*vdd} ac 1 pwl(0 {0.3*vdd} 300n {0.3*vdd} 340.8n {0.5*vdd})
 cnode_load node_cmp 0 8f
 cnode_window node_window 0 3f
+* the top cell's estimated wire load on ramp, which the active timing node carries through the multiplexer
+cnode_ramp node_ramp 0 4f

@@ -3,16 +3,16 @@
 * TIMING CAPACITORS
 * c0 is the top plate (capm) and c1 the bottom plate (met3), kept on vss
 * Four units a side, drawn in a common-centroid array. The units are sized on the extracted core,
-* where wiring and plate edges add about 85 fF to each timing node: four 8.81 um units bring it to
+* where wiring and plate edges add about 85 fF to each timing node: four 8.93 um units bring it to
 * 8.00 MHz at tt. The schematic alone runs fast by that capacitance.
-xca1 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xca2 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xca3 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xca4 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xcb1 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xcb2 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xcb3 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
-xcb4 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.81 l=8.81
+xca1 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xca2 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xca3 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xca4 capa vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xcb1 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xcb2 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xcb3 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+xcb4 capb vss sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
 
 * CHARGING RESISTORS
 * Eight segments a side of the kit's 0.69 um bar, which is the width its generator draws and

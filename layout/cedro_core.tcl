@@ -16,7 +16,7 @@ set inverter_pw 0.84
 # PASSIVE UNITS
 # Four timing capacitor units a side, the sampling and cancellation capacitors and eight resistor
 # segments a side, as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
-set timing_w 8.81
+set timing_w 8.93
 set sampling_w 9.8
 set cancel_w {1.41 1}
 set resistor_l 30.7

@@ -74,10 +74,10 @@ BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integr
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$bench --corner tt -j 1 || exit 1; done
 
-# Block benches and the supply bench at the corner crossings, outside CI. The figures are
+# Block benches, the supply bench and the osc bench at the corner crossings, outside CI. The figures are
 # recorded in doc/crossings.rst.
 crossings:
-	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply osc -j $(JOBS) --out build/crossings
 
 # The supply bench over 30 seeded mismatch draws at tt, outside CI.
 mismatch:

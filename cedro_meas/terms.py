@@ -27,12 +27,12 @@ SUPPLIES = (1.62, 1.8, 1.98)
 SIDES = {
     "a": {"timing": "v(x1.xcore.capa)", "top": "v(x1.xcore.xsampler_topa)", "reset": "v(x1.rsta)",
           "track": "v(x1.tra)", "transfer": "v(x1.xa)",
-          "reset_vth": "@m.x1.xcore.x12.msky130_fd_pr__nfet_01v8[vth]",
-          "track_vth": "@m.x1.xcore.x5.msky130_fd_pr__nfet_01v8_lvt[vth]"},
+          "reset_vth": "@m.x1.xcore.x43.msky130_fd_pr__nfet_01v8[vth]",
+          "track_vth": "@m.x1.xcore.x6.msky130_fd_pr__nfet_01v8_lvt[vth]"},
     "b": {"timing": "v(x1.xcore.capb)", "top": "v(x1.xcore.xsampler_topb)", "reset": "v(x1.rstb)",
           "track": "v(x1.trb)", "transfer": "v(x1.xb)",
-          "reset_vth": "@m.x1.xcore.x8.msky130_fd_pr__nfet_01v8[vth]",
-          "track_vth": "@m.x1.xcore.x48.msky130_fd_pr__nfet_01v8_lvt[vth]"},
+          "reset_vth": "@m.x1.xcore.x9.msky130_fd_pr__nfet_01v8[vth]",
+          "track_vth": "@m.x1.xcore.x53.msky130_fd_pr__nfet_01v8_lvt[vth]"},
 }
 SIGNALS = ["v(vdd)", "v(clk)", "v(x1.sum)", "v(x1.vref)", "v(x1.chop)"] + [
     name for side in SIDES.values() for name in side.values()]

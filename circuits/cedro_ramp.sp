@@ -40,7 +40,7 @@ xrb8 rb7 capb vss sky130_fd_pr__res_high_po_0p69 l=30.7
 * Narrow, because the channel charge left on the timing node as the switch opens sets where each
 * ramp starts, and the loop never sees it. At w=10 it pulled the node 6 to 11 mV below ground. The
 * on resistance left as the start, vdd*Ron/R, scales with the supply. Drawn as four fingers.
-xna capa rsta vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnb capb rstb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xna capa rsta vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xnb capb rstb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 .ends cedro_ramp

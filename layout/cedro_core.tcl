@@ -2,7 +2,7 @@
 
 # SWITCH SIZES
 # Widths in um. A switch of several fingers is drawn as that many equal devices side by side.
-set reset_w 2.5
+set reset_w 2.52
 set reset_fingers 4
 set track_w 2.5
 set track_fingers 2

@@ -23,15 +23,15 @@ option trtol=1
 save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.xcore.xsampler_topa) v(x1.xcore.xsampler_topb)
 + v(x1.sum) v(x1.vref) v(x1.vint) v(x1.vth) v(x1.rsta) v(x1.rstb) v(x1.tra) v(x1.trb)
 + v(x1.xa) v(x1.xb) v(x1.chop)
-+ @m.x1.xcore.x12.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.x8.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xcore.x5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x1.xcore.x48.msky130_fd_pr__nfet_01v8_lvt[vth]
++ @m.x1.xcore.x43.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.x9.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xcore.x6.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x1.xcore.x53.msky130_fd_pr__nfet_01v8_lvt[vth]
 tran 50p 6.8u 2.5u 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply_terms.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.xcore.xsampler_topa)
 + v(x1.xcore.xsampler_topb) v(x1.sum) v(x1.vref) v(x1.vint) v(x1.vth) v(x1.rsta) v(x1.rstb)
 + v(x1.tra) v(x1.trb) v(x1.xa) v(x1.xb) v(x1.chop)
-+ @m.x1.xcore.x12.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.x8.msky130_fd_pr__nfet_01v8[vth]
-+ @m.x1.xcore.x5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x1.xcore.x48.msky130_fd_pr__nfet_01v8_lvt[vth]
++ @m.x1.xcore.x43.msky130_fd_pr__nfet_01v8[vth] @m.x1.xcore.x9.msky130_fd_pr__nfet_01v8[vth]
++ @m.x1.xcore.x6.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x1.xcore.x53.msky130_fd_pr__nfet_01v8_lvt[vth]
 .endc
 .end

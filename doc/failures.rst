@@ -624,3 +624,88 @@ At slow_cold a 2.8 us oscillator run still drifted by 0.074% over its last six
 periods (``signoff sim signoff/cedro.toml model --corner slow_cold`` on
 fb535bb), so the bench failed its own check. Fix: the run is 3.4 us, which
 gave a drift of 0.004% at slow_cold on 2c1a430.
+
+Bias current followed the supply
+--------------------------------
+
+The bias_startup row missed at the fast_passives_high_cold crossing after
+the 1 ms ramp with 7.14 us (``signoff sim benches/crossings/crossings.toml
+bias --corner fast_passives_high_cold``, schematic). The block itself
+started in time, but its output current at 1.62 V was more than 5% under
+the steady copy at 1.98 V, so the row waited for vdd to rise.
+
+A DC sweep of vdd, run by hand on the bias with the bench's unit load held
+at 0.6 V (sign-off model set, schematic), split the 5.5% rise from 1.62 to
+1.98 V at that crossing into three parts:
+
+- 2.4% in the multiplier itself, whose K units had their drains on pgate
+  (one lvt pfet gate-source voltage under vdd) while xmn1 sat at its own
+  gate voltage;
+- 2.5% in the output copy, because xmn3 had its drain on pbias, which
+  follows vdd from 0.35 to 0.70 V;
+- 0.5% in the bench's load pfet, whose drain is held at 0.6 V, so its
+  source-drain voltage follows vdd while that of the xmp3 diode does not.
+
+The pfet side already had its cascode, and the start-up leaked under 2 pA
+through xms2 and xms4 at 1.98 V. Longer nfets do not help in this kit. In a
+sweep of one nfet with its gate at nbias the output conductance was about 6%
+per volt at l=4 and still about 5% at l=8 and l=20, and w=32 l=8 devices
+throughout cut the rise at tt from 5.1% only to 4.3%. They also lowered
+nbias enough that xms3 could no longer sink the start-up pull-up at 1.98 V
+and 0 C, so kick rose to 0.57 V and xms2 and xms4 drew 0.39 uA.
+
+Fix: xmn1, each K unit and xmn3 sit under an lvt cascode of w=32 l=1 with
+its gate on nbias. The cascode drops one lvt gate-source voltage under
+nbias, which holds every nfet drain at 0.14 to 0.17 V over the corners.
+Each K unit has a cascode of its own, so at a quarter of the current it
+settles higher by about the drop across xrs, and the units see the drain
+voltage of xmn1. When pbias falls to 0.28 V (slow_passives_low_cold at
+1.62 V) the output cascode keeps 0.13 V. xrs is shortened from 33.5 to
+33.4 um, which gives back 5.077 uA and pbias 0.518 V at tt and 1.8 V,
+against 5.078 uA and 0.518 V before. The start-up is unchanged.
+
+The load current from the same sweep, before and after, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 1.62 / 1.8 / 1.98 V
+     - Rise
+     - After, 1.62 / 1.8 / 1.98 V
+     - Rise
+   * - tt
+     - 4.946 / 5.078 / 5.198
+     - 5.1%
+     - 5.051 / 5.077 / 5.099
+     - 0.95%
+   * - slow_cold
+     - 3.886 / 4.003 / 4.110
+     - 5.8%
+     - 3.989 / 4.009 / 4.027
+     - 0.95%
+   * - fast_passives_high_cold
+     - 3.994 / 4.108 / 4.215
+     - 5.5%
+     - 4.031 / 4.049 / 4.065
+     - 0.84%
+   * - slow_passives_low_hot
+     - 6.727 / 6.895 / 7.039
+     - 4.6%
+     - 6.991 / 7.042 / 7.082
+     - 1.3%
+
+slow_passives_low_hot has the largest rise after the change. About 0.5
+points of every rise is the bench's own load. bias_startup now gives 0 us
+for both ramps at tt, slow_cold and fast_hot and at all eight crossings
+(``signoff sim signoff/cedro.toml bias --corner C`` and ``signoff sim
+benches/crossings/crossings.toml bias --corner C``, schematic).
+
+The bias_op block bench agrees, with -0.50% at 1.62 V and +0.43% at 1.98 V
+against 1.8 V at tt (``signoff sim benches/blocks/blocks.toml bias_op
+--corner tt``, schematic). In the whole oscillator at tt the frequency
+stays at 8.1435 MHz and the supply current moves from 154.50 to 154.41 uA
+(``signoff sim signoff/cedro.toml osc --corner tt`` on the former and the
+new bias, extracted core). The planted start-up fault still misses
+bias_startup at tt, slow_cold and fast_hot, with 1021, 1020 and 17.8 us
+after the 10 us ramp.

@@ -6,7 +6,7 @@ xmp1 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * cascode on pbias holds the mirror's drain near vdd - 0.6 V, so the pfet copy does not follow the supply
 xmp1c nbias pbias mirror vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn1c nbias nbias diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide and short, so xmn1 keeps 0.14 to 0.17 V
+xmn1c nbias nbias diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide and short, so xmn1 keeps 0.14 to 0.17 V (0.13 V at w=16 l=1, 0.10 V at w=16 l=4)
 xmn1 diode_drain nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * four units give the multiplier its ratio K = 4
 xmn2a unit_drain nbias source vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

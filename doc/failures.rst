@@ -709,3 +709,55 @@ stays at 8.1435 MHz and the supply current moves from 154.50 to 154.41 uA
 new bias, extracted core). The planted start-up fault still misses
 bias_startup at tt, slow_cold and fast_hot, with 1021, 1020 and 17.8 us
 after the 10 us ramp.
+
+Reset switch charge set the period's offset from its equation
+-------------------------------------------------------------
+
+With the w=10 reset switch, the extracted oscillator at fast_hot ran 2.33%
+above the period equation, and startup_settle read 7.42 us against its 5 us
+limit although the clock settled within 1 us, because the bench also holds
+every settled period within 2% of the equation. When the switch opened, its
+channel charge pulled the timing node 6 to 11 mV below ground, and the ramp
+effectively started 0.87 ns after the reset edge. The loop regulates where
+each ramp ends and never sees where it starts. The switch had been sized for
+an IR residual, vdd Ron / R, about eight times smaller than that injection.
+
+Fix: the reset switch is w=2.52 (four fingers of 0.63 um), and the timing
+units grow from 8.81 to 8.93 um to bring the extracted core back to 8.0 MHz.
+The top cell also gained its estimated wire load on ramp (4 fF), which the
+active timing node carries through the multiplexer, and the timing node copy
+of the osc and startup benches carries the same load, so that the
+equation's Ct includes it. Extracted core, ``signoff sim signoff/cedro.toml
+osc --corner C`` on 1c8d526:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Frequency (MHz)
+     - 7.999 (cedro_core's own bench)
+     - 6.511
+     - 9.938
+   * - Running period against the equation, w=10 (%)
+     - +1.32
+     - not split
+     - +2.33
+   * - The same, w=2.52 (%)
+     - see the supply budget
+     - -0.758
+     - +0.873
+
+The probe split of these runs (``doc/supply_budget.rst``) puts the ramp
+start at +0.33% at fast_hot and -0.08% at slow_cold. What is left of the
+offset is now the track switch's turn-off, whose fixed MIM cancellation
+over-cancels the channel charge at slow_cold (-0.68%) and under-cancels it
+at fast_hot (+0.63%). The startup bench at fast_hot now gives 0 us, with the
+settled periods 0.874% from the equation (``signoff sim signoff/cedro.toml
+startup --corner fast_hot``, extracted).
+
+A first run put 4 fF on ramp without adding it to the node copy. The
+equation then lacked that capacitance and read 0.45% high at every corner
+(+1.34% at fast_hot).

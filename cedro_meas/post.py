@@ -267,6 +267,14 @@ def ief():
     }
 
 
+def stopped(edges, end, period):
+    """A clock whose last edge lies more than two periods before the end of the run has stopped.
+
+    Its last periods can be regular and on the equation, so the settle time alone would pass it.
+    """
+    return end - edges[-1] > 2 * period
+
+
 def startup():
     """Time until every period lies within 2% of both the settled period and the period equation."""
     folder = run_folder()
@@ -285,7 +293,7 @@ def startup():
     settled = float(np.mean(spans[-MEASURE_PERIODS:]))
     expected = equation_period(copy_resistance(data, supply) * copy_capacitance(folder, supply), RATIO)
     outside = np.nonzero((np.abs(spans / settled - 1.0) > 0.02) | (np.abs(spans / expected - 1.0) > 0.02))[0]
-    if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
+    if stopped(edges, time[-1], settled) or (len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS):
         settle = time[-1] - reached
     else:
         settle = edges[outside[-1] + 1] - reached if len(outside) else 0.0
@@ -301,8 +309,8 @@ def recover():
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
     edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise")
-    if len(edges) < MEASURE_PERIODS + 2:
-        # A clock that stays dead, or never reaches a steady run of periods, has not recovered.
+    if len(edges) < MEASURE_PERIODS + 2 or stopped(edges, time[-1], np.median(periods(edges))):
+        # A clock that stays dead, stops, or never reaches a steady run of periods, has not recovered.
         return {"settle_us": 1e6 * time[-1], "periods": max(len(edges) - 1, 0)}
     spans = periods(edges)
     resistance = copy_resistance(data, supply)

@@ -241,3 +241,98 @@ def test_recover_reports_a_dead_clock_as_not_settled(tmp_path, monkeypatch):
     figures = post.recover()
     assert figures["settle_us"] == pytest.approx(6.5)
     assert figures["periods"] == 0
+
+
+# START-UP POST
+
+RESISTANCE = 120e3
+CAPACITANCE = 1.02e-12
+COPY_LEVELS = np.linspace(0.0, 0.72, 5)
+EXPECTED = equation_period(RESISTANCE * node_capacitance(COPY_LEVELS, np.full(5, CAPACITANCE), 1.8))
+REACHED = 9e-6
+FIRST_EDGE = 9.2e-6
+STARTUP_STOP = 15.6e-6
+
+
+def write_startup_run(folder, spans):
+    """The files that the startup post reads: a 10 us supply ramp, a clock of the given periods from
+    FIRST_EDGE, the resistor copy's current and the held copy's node capacitance."""
+    rising = FIRST_EDGE + np.concatenate([[0.0], np.cumsum(spans)])
+    falling = rising[:-1] + 0.5 * np.asarray(spans)
+    edge = 100e-12
+    corners = np.sort(np.concatenate([rising - edge / 2, rising + edge / 2, falling - edge / 2, falling + edge / 2]))
+    levels = np.concatenate([np.tile([0.0, 1.0, 1.0, 0.0], len(falling)), [0.0, 1.0]])
+    time = np.union1d(np.arange(0.0, STARTUP_STOP, 5e-9), corners[corners < STARTUP_STOP])
+    time = np.append(time[time < STARTUP_STOP], STARTUP_STOP)
+    vdd = 1.8 * np.minimum(time / 10e-6, 1.0)
+    clock = vdd * np.interp(time, corners, levels, left=0.0)
+    flat = np.zeros_like(time)
+    names = ["time", "v(vdd)", "v(clk)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.rsta)", "v(x1.rstb)",
+             "i(vforce)"]
+    write_wrdata(folder / "startup.data", [time, vdd, clock, flat, flat, flat, flat,
+                                           flat - (1 - 0.4) * 1.8 / RESISTANCE], names)
+    (folder / "node.data").write_text("".join(f"{level:.6e} {CAPACITANCE:.6e}\n" for level in COPY_LEVELS))
+    (folder / "run.sp").write_text("title\n.control\ntran 50p 15.6u 0 0.5n\n.endc\n")
+    return rising
+
+
+def filled(spans, period):
+    """spans followed by periods of the given length up to the end of the run."""
+    count = int((STARTUP_STOP - FIRST_EDGE - np.sum(spans)) / period) - 1
+    return np.concatenate([spans, np.full(count, period)])
+
+
+def run_startup(tmp_path, monkeypatch, spans):
+    from cedro_meas import post
+
+    rising = write_startup_run(tmp_path, spans)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return post.startup(), rising
+
+
+def test_startup_gives_the_known_settle_time(tmp_path, monkeypatch):
+    figures, rising = run_startup(tmp_path, monkeypatch, filled(np.full(10, 1.1 * EXPECTED), EXPECTED))
+    assert figures["settle_us"] == pytest.approx(1e6 * (rising[10] - REACHED), abs=1e-3)
+    assert figures["settle_us"] == pytest.approx(0.2 + 11 * EXPECTED * 1e6, abs=1e-3)
+    assert figures["settled_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_of_a_clock_settled_at_once_is_zero(tmp_path, monkeypatch):
+    figures, _ = run_startup(tmp_path, monkeypatch, filled([], EXPECTED))
+    assert figures["settle_us"] == 0.0
+
+
+def test_startup_fails_a_clock_locked_20_percent_fast(tmp_path, monkeypatch):
+    figures, _ = run_startup(tmp_path, monkeypatch, filled([], EXPECTED / 1.2))
+    assert figures["settled_error_pct"] == pytest.approx(-100 / 6, abs=0.01)
+    assert figures["settle_us"] > 5
+
+
+@pytest.mark.parametrize("spans", [
+    np.linspace(0.9, 1.1, 50) * EXPECTED,
+    np.tile([0.9, 1.1], 25) * EXPECTED,
+    np.tile([0.97, 1.03], 25) * EXPECTED,
+])
+def test_startup_fails_periods_that_never_settle(tmp_path, monkeypatch, spans):
+    figures, _ = run_startup(tmp_path, monkeypatch, spans)
+    assert figures["settle_us"] > 5
+
+
+def test_startup_fails_a_clock_that_stops(tmp_path, monkeypatch):
+    figures, _ = run_startup(tmp_path, monkeypatch, np.full(30, EXPECTED))
+    assert figures["settle_us"] > 5
+
+
+def test_recover_reports_a_clock_that_stops_as_not_settled(tmp_path, monkeypatch):
+    from cedro_meas import post
+
+    time = np.linspace(0.0, 6.5e-6, 1301)
+    clock = np.where((time < 4e-6) & (np.mod(time, EXPECTED) < 0.5 * EXPECTED), 1.8, 0.0)
+    names = ["time", "v(vdd)", "v(clk)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.rsta)", "v(x1.rstb)",
+             "i(vforce)"]
+    flat = np.zeros_like(time)
+    write_wrdata(tmp_path / "recover.data", [time, flat + 1.8, clock, flat, flat, flat, flat, flat - 9e-6], names)
+    (tmp_path / "run.sp").write_text("title\n.control\ntran 50p 6.5u 0 0.5n uic\n.endc\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.recover()["settle_us"] == pytest.approx(6.5, abs=0.01)
+

@@ -24,14 +24,14 @@ option klu
 * NODE CAPACITANCE
 .include benches/node_capacitance.inc
 
-save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce) v(xnode_core.capa) v(node_cmp)
+save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) v(x1.xa) v(x1.xb) i(vsupply) i(vforce) v(xnode_core.capa) v(node_cmp)
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
 tran 50p 9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) i(vsupply) i(vforce)
+wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) v(x1.xa) v(x1.xb) i(vsupply) i(vforce)
 
 * CMP1 DELAY
 let trip_level = 0.4*$supply

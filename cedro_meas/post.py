@@ -148,6 +148,38 @@ def final_error(data, start, stop):
     return float(np.mean(errors))
 
 
+def window_margin(data, start, stop):
+    """Shortest time from a transfer switch opening to the end of the ramp that closed it.
+
+    Transfer A runs while B ramps, and cmp2 ends it when B crosses vlow. B's ramp ends when rsta
+    opens, and by then Cs_a must be back on capa and emptied by the reset switch.
+    """
+    time = data["time"]
+    supply = float(np.mean(data["v(vdd)"][time >= start]))
+    margins = []
+    for transfer, own_reset, other_reset in (("v(x1.xa)", "v(x1.rsta)", "v(x1.rstb)"),
+                                             ("v(x1.xb)", "v(x1.rstb)", "v(x1.rsta)")):
+        closes = crossings(time, data[transfer], 0.5 * supply, "fall")
+        begins = crossings(time, data[other_reset], 0.5 * supply, "fall")
+        for end in crossings(time, data[own_reset], 0.5 * supply, "fall", start, stop):
+            earlier = begins[begins < end]
+            if len(earlier) == 0:
+                continue
+            begin = earlier[-1]
+            if np.interp(end, time, data[transfer]) >= 0.5 * supply:
+                # The transfer is still open when the ramp ends, so the margin is negative.
+                later = closes[closes > end]
+                margins.append(end - (later[0] if len(later) else time[-1]))
+                continue
+            inside = closes[(closes > begin) & (closes <= end)]
+            if len(inside) == 0:
+                raise MeasurementError(f"no transfer during the ramp that ends at {end:.4g} s")
+            margins.append(end - inside[-1])
+    if len(margins) < 4:
+        raise MeasurementError(f"{len(margins)} transfer windows found, need 4")
+    return float(np.min(margins))
+
+
 def mean_between(data, name, start, stop):
     time = data["time"]
     part = (time >= start) & (time <= stop)
@@ -157,7 +189,8 @@ def mean_between(data, name, start, stop):
 def osc():
     folder = run_folder()
     names = ["v(vdd)", "v(clk)", "v(hold)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.vth)",
-             "v(x1.vint)", "v(x1.rsta)", "v(x1.rstb)", "v(x1.vref)", "i(vsupply)", "i(vforce)"]
+             "v(x1.vint)", "v(x1.rsta)", "v(x1.rstb)", "v(x1.vref)", "v(x1.xa)", "v(x1.xb)", "i(vsupply)",
+             "i(vforce)"]
     data = load(folder, "osc.data", names)
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
@@ -190,6 +223,7 @@ def osc():
         "cmp1_delay_ns": 1e9 * delay,
         "loop_delay_ns": 1e9 * loop,
         "final_error_mv": 1e3 * final_error(data, running[0], running[-1]),
+        "window_margin_ns": 1e9 * window_margin(data, running[0], running[-1]),
         "resistance_kohm": 1e-3 * resistance,
         "ct_ff": 1e15 * capacitance,
         "ramp_ct_ff": 1e15 * tau / resistance,

@@ -97,8 +97,13 @@ a row says otherwise, and the runs that made them are named in the table.
      - A skewed inverter closed the transfer window 3 ns before the trip.
      - minor
      - cmp2 against vlow = 0.2 vdd closes the window.
-     - osc bench at every corner. The 5 ns rule is not yet printed as a
-       figure, and the crossings are not run.
+     - Row window_margin of ``signoff/cedro.toml``, at least 5 ns, from the
+       osc bench at every corner. The figure is the shortest time from xa
+       or xb falling to the end of the ramp during which it fell (the
+       transferred capacitor's reset switch opening), over the 24 running
+       half periods. It was 29.0 ns at tt, 35.2 ns at slow_cold and
+       23.1 ns at fast_hot (``signoff sim signoff/cedro.toml osc --corner C
+       --out build/osc_C``, extracted core). The crossings are not run.
    * - R12
      - The held shift was too small at fast_hot.
      - minor

@@ -336,3 +336,53 @@ def test_recover_reports_a_clock_that_stops_as_not_settled(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.recover()["settle_us"] == pytest.approx(6.5, abs=0.01)
 
+
+# TRANSFER WINDOW MARGIN
+
+HALF = 62.5e-9
+
+
+def pulses(time, starts, stops, edge=100e-12):
+    """1.8 V pulses with 100 ps edges, high from each start to its stop."""
+    corners = np.sort(np.concatenate([starts - edge / 2, starts + edge / 2, stops - edge / 2, stops + edge / 2]))
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], len(starts))
+    return np.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def phase_signals(close_a, close_b, count=24):
+    """Alternating ramps of HALF each, with transfer A closing close_a into each ramp of B and
+    transfer B close_b into each ramp of A."""
+    time = np.arange(0.0, (count + 2) * HALF, 50e-12)
+    begins = 20e-9 + HALF * np.arange(count)
+    ramps_b, ramps_a = begins[0::2], begins[1::2]
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, 1.8),
+        "v(x1.rsta)": pulses(time, ramps_b, ramps_b + HALF),
+        "v(x1.rstb)": pulses(time, ramps_a, ramps_a + HALF),
+        "v(x1.xa)": pulses(time, ramps_b + 1e-9, ramps_b + close_a),
+        "v(x1.xb)": pulses(time, ramps_a + 1e-9, ramps_a + close_b),
+    }
+
+
+def test_window_margin_of_known_transfers():
+    from cedro_meas.post import window_margin
+
+    data = phase_signals(30e-9, 35e-9)
+    assert window_margin(data, 0.0, data["time"][-1]) == pytest.approx(HALF - 35e-9, abs=1e-12)
+
+
+def test_window_margin_of_a_transfer_open_past_the_ramp_end_is_negative():
+    from cedro_meas.post import window_margin
+
+    data = phase_signals(30e-9, HALF + 2e-9)
+    assert window_margin(data, 0.0, data["time"][-1]) == pytest.approx(-2e-9, abs=1e-12)
+
+
+def test_window_margin_refuses_a_half_period_without_transfer():
+    from cedro_meas.post import window_margin
+
+    data = phase_signals(30e-9, 35e-9)
+    data["v(x1.xb)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasurementError):
+        window_margin(data, 0.0, data["time"][-1])

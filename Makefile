@@ -1,13 +1,15 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
-SIM_RUN := build/signoff/cedro.sim.osc/spec/osc/tt
+SIM := build/osc_tt
 
 .PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet
 
-sim:
-	signoff sim signoff/cedro.toml osc --corner tt
-	$(PYTHON) -m cedro_meas.plot $(SIM_RUN)/osc.data doc/osc_tt.png
+# The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
+# waveform, so the plot is drawn before the exit status is passed on.
+sim: layout
+	signoff sim signoff/cedro.toml osc --corner tt --out $(SIM); status=$$?; \
+	$(PYTHON) -m cedro_meas.plot $(SIM)/spec/osc/tt/osc.data $(SIM).png && exit $$status
 
 test: pytest model_test signoff
 

@@ -35,7 +35,8 @@ def main(argv):
             axis.plot(time, data[name], linewidth=0.8, label=label)
         axis.set_ylabel("V")
         axis.grid(alpha=0.3)
-    whole.set_title("CEDRO at tt, schematic: start-up, running, then held from 5.2 us")
+    whole.set_title("CEDRO at tt, extracted timing core, other blocks schematic:\n"
+                    "start-up, running, then held from 5.2 us", fontsize=10)
     whole.legend(loc="upper right", ncol=5, fontsize=8)
     detail.set_xlim(4.4, 4.8)
     detail.set_xlabel("time (us)")

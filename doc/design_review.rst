@@ -23,8 +23,9 @@ a row says otherwise, and the runs that made them are named in the table.
        the timing capacitor to sum (``cedro_sampler``). A late sample lowers
        vint by (Cs/Ci)(v_final - vref).
      - osc bench, figures vint_v and equation_error_pct, and the plot
-       ``doc/osc_tt.png`` from ``make sim`` (vint settles, then holds at vref
-       from 5.2 us). ief bench, residual_pct.
+       ``doc/osc_tt.png``, a copy of the ``build/osc_tt.png`` that
+       ``make sim`` draws (vint settles, then holds at vref from 5.2 us).
+       ief bench, residual_pct.
    * - R2
      - An edge-triggered toggle has dead states: cmp1 held high with the
        active capacitor above vth after power-up, and cmp1 never tripping.

@@ -104,10 +104,18 @@ still 7.42 us at fast_hot, whose settled periods lie 2.33% above the
 equation. `cedro_core` passes on it with 8.012 MHz. The commands are in
 `doc/failures.rst`.
 
+The waveform plot `doc/osc_tt.png` is the one that `make sim` drew on
+d3abbf5 (extracted timing core, every other block from its schematic). It
+shows capa, capb, vth, vint and clk from the 1 us supply ramp through the
+running loop to the hold at 5.2 us, with four periods in detail. That run
+gave 7.999 MHz and +0.02% against the period equation.
+
+![oscillator at tt](doc/osc_tt.png)
+
 ## Use
 
 ```
-make sim         # the oscillator at tt, and its waveform plot doc/osc_tt.png
+make sim         # the layout, then the oscillator at tt and its waveform plot build/osc_tt.png
 make test        # unit tests, the model's testbenches, then signoff run on each configuration in signoff/, then signoff/pending
 make crossings   # block benches and the supply bench at the corner crossings, outside CI
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI

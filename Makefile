@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM := build/osc_tt
 
-.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet
+.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms
 
 # The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
 # waveform, so the plot is drawn before the exit status is passed on.
@@ -70,6 +70,10 @@ layout:
 
 layout_png: layout
 	klayout -zz -r layout/cedro_core_png.py -rd gds=build/layout/cedro_core.gds -rd png=doc/cedro_core_layout.png
+
+# The whole oscillator from a 1 ms supply ramp at tt, outside CI, measured by the startup post
+ramp_1ms: layout
+	signoff sim benches/ramp_1ms/ramp_1ms.toml ramp_1ms --corner tt --out build/ramp_1ms
 
 # Block design benches at tt, read by hand from their printed figures.
 BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integrator chopcharge otacurrent

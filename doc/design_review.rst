@@ -39,7 +39,8 @@ a row says otherwise, and the runs that made them are named in the table.
        (``signoff sim signoff/cedro.toml recover --corner tt``). In the
        clean-clone CI run on 30de679 they settled in 0.93 us (vint at 0),
        1.46 us (vint at vdd) and 0.92 us (dead state).
-       The 1 ms whole-oscillator ramp is not run yet and is listed in
+       The 1 ms whole-oscillator ramp is run by ``make ramp_1ms`` at tt,
+       outside CI. It has not been run yet and is listed in
        ``signoff/pending``.
    * - R3
      - pfet_01v8 input pairs have no headroom at slow_cold.

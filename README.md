@@ -121,6 +121,7 @@ make crossings   # block benches and the supply bench at the corner crossings, o
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
 make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI
 make model_test  # the real-number model's testbenches in Icarus Verilog and Verilator
+make ramp_1ms    # the oscillator from a 1 ms supply ramp at tt against the 5 us start-up bound, outside CI, about 5 CPU hours
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs `signoff`, the project's
@@ -135,7 +136,7 @@ and CPU time of each sign-off run, with its simulations, and their total.
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, `cedro.sp` is the top cell |
-| `benches/` | ngspice decks of the sign-off benches, and `benches/blocks/` for block design benches |
+| `benches/` | ngspice decks of the sign-off benches, `benches/blocks/` for block design benches, and `benches/ramp_1ms/` for the 1 ms supply ramp |
 | `cedro_meas/` | measurement code: edges, periods, jitter, worst case, the period equation, and the bench post scripts |
 | `model/` | the real-number SystemVerilog model, its run top and its testbenches |
 | `tests/` | unit tests of `cedro_meas` and the model runs, with their inputs in `tests/cases/` |
@@ -367,6 +368,13 @@ faulted copy (7.816 MHz, period error -0.21%), and its supply sweep widens to
   and the phase logic holds about 280 of them. The 0.5 ns maximum step and
   trtol=1 stay, because longer steps lost toggles (`doc/failures.rst`).
   Every oscillator bench now uses KLU.
+- The 1 ms ramp of `make ramp_1ms` has not been run. Its deck cut to 1 us
+  and to 5 us (`benches/ramp_1ms/ramp_1ms.sp` with only the tran line
+  changed, at tt, on a loaded machine) ran 11.6 simulated us per CPU minute
+  while the supply is still near 0 V, and the osc bench at tt on d3abbf5 ran
+  2.1 us per CPU minute with the clock running. The whole 1.0056 ms run
+  therefore takes between 87 and 470 CPU minutes, and about 280 if the clock
+  runs from about 0.9 V (0.5 ms) on. Only the last 0.2 ms are written out.
 - CI time. `make test` prints the wall and CPU time of each sign-off run.
   The clean-clone run of 505aaf9 took 17.3 minutes on 8 cores and 120 CPU
   minutes in all. With the extracted core, the clean-clone run of beb0119

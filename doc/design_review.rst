@@ -103,9 +103,10 @@ a row says otherwise, and the runs that made them are named in the table.
        osc bench at every corner. The figure is the shortest time from xa
        or xb falling to the end of the ramp during which it fell (the
        transferred capacitor's reset switch opening), over the 24 running
-       half periods. It was 29.0 ns at tt, 35.2 ns at slow_cold and
-       23.1 ns at fast_hot (``signoff sim signoff/cedro.toml osc --corner C
-       --out build/osc_C``, extracted core). The crossings are not run.
+       half periods. It was 29.6 ns at tt, 35.9 ns at slow_cold and
+       23.6 ns at fast_hot on d3abbf5 (``signoff sim signoff/cedro.toml osc
+       --corner C --out build/osc_C``, extracted core). The crossings are
+       not run.
    * - R12
      - The held shift was too small at fast_hot.
      - minor

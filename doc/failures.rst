@@ -197,6 +197,18 @@ as a failure of the bench.
 Fix: a run with too few clock edges reports the whole run as its settling
 time (6.5 us), which misses the 5 us row.
 
+Start-up and recovery posts passed a clock that stopped
+-------------------------------------------------------
+
+A generated start-up run whose clock settled on the period equation and then
+stopped 2.6 us before the end of the run gave a settle time of 0 us, and the
+recovery post passed the same case. Both judged only the periods between
+edges, and a stopped clock leaves no period to judge (unit tests in
+``tests/test_measure.py``).
+
+Fix: a clock whose last rising edge lies more than two periods before the
+end of the run has not settled, and both posts report the whole run.
+
 Chopper phases overlapped on the OTA inputs
 -------------------------------------------
 

@@ -323,18 +323,53 @@ def test_startup_fails_a_clock_that_stops(tmp_path, monkeypatch):
     assert figures["settle_us"] > 5
 
 
-def test_recover_reports_a_clock_that_stops_as_not_settled(tmp_path, monkeypatch):
-    from cedro_meas import post
+def ramps(time, starts, half, tau):
+    """Charging ramps of time constant tau toward 1.8 V, each half long, and 0 V between them."""
+    index = np.searchsorted(starts, time, side="right") - 1
+    since = time - starts[np.maximum(index, 0)]
+    active = (index >= 0) & (since < half)
+    return np.where(active, 1.8 * (1 - np.exp(-since / tau)), 0.0)
 
-    time = np.linspace(0.0, 6.5e-6, 1301)
-    clock = np.where((time < 4e-6) & (np.mod(time, EXPECTED) < 0.5 * EXPECTED), 1.8, 0.0)
+
+def write_recover_run(folder, count):
+    """The files that the recover post reads: count periods on the period equation from 50 ns, and
+    nothing after them."""
+    half = EXPECTED / 2
+    starts_a = 50e-9 + EXPECTED * np.arange(count + 1)
+    starts_b = starts_a + half
+    edge = 100e-12
+    middles = np.concatenate([starts_a, starts_b])
+    time = np.union1d(np.arange(0.0, 6.5e-6, 0.5e-9),
+                      np.concatenate([middles - edge / 2, middles, middles + edge / 2]))
+    time = np.append(time[time < 6.5e-6], 6.5e-6)
+    tau = half / math.log(1 / 0.6)
     names = ["time", "v(vdd)", "v(clk)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.rsta)", "v(x1.rstb)",
              "i(vforce)"]
     flat = np.zeros_like(time)
-    write_wrdata(tmp_path / "recover.data", [time, flat + 1.8, clock, flat, flat, flat, flat, flat - 9e-6], names)
-    (tmp_path / "run.sp").write_text("title\n.control\ntran 50p 6.5u 0 0.5n uic\n.endc\n")
+    write_wrdata(folder / "recover.data", [
+        time, flat + 1.8, pulses(time, starts_a, starts_b),
+        ramps(time, starts_a, half + edge / 4, tau), ramps(time, starts_b, half + edge / 4, tau),
+        pulses(time, starts_b[:-1], starts_a[1:]), pulses(time, starts_a, starts_b), flat - 9e-6,
+    ], names)
+    (folder / "run.sp").write_text("title\n.control\ntran 50p 6.5u 0 0.5n uic\n.endc\n")
+
+
+def test_recover_of_a_clock_on_the_equation_from_the_start(tmp_path, monkeypatch):
+    from cedro_meas import post
+
+    write_recover_run(tmp_path, 51)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.recover()["settle_us"] == pytest.approx(6.5, abs=0.01)
+    figures = post.recover()
+    assert figures["settle_us"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["final_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_recover_reports_a_clock_that_stops_as_not_settled(tmp_path, monkeypatch):
+    from cedro_meas import post
+
+    write_recover_run(tmp_path, 30)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.recover()["settle_us"] == pytest.approx(6.5)
 
 
 # TRANSFER WINDOW MARGIN

@@ -321,9 +321,10 @@ def startup():
         reached = [supply_settled(data)]
     reached = reached[0]
     edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise", start=reached)
+    if len(edges) < MEASURE_PERIODS + 2:
+        # A dead clock is a missed row, not a bench that gave no figure.
+        return {"settle_us": 1e6 * (time[-1] - reached), "periods": max(len(edges) - 1, 0)}
     spans = periods(edges)
-    if len(spans) < MEASURE_PERIODS + 1:
-        raise MeasurementError(f"{len(spans)} periods after the supply reached 1.62 V")
     settled = float(np.mean(spans[-MEASURE_PERIODS:]))
     expected = equation_period(copy_resistance(data, supply) * copy_capacitance(folder, supply), RATIO)
     outside = np.nonzero((np.abs(spans / settled - 1.0) > 0.02) | (np.abs(spans / expected - 1.0) > 0.02))[0]

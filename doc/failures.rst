@@ -207,7 +207,9 @@ edges, and a stopped clock leaves no period to judge (unit tests in
 ``tests/test_measure.py``).
 
 Fix: a clock whose last rising edge lies more than two periods before the
-end of the run has not settled, and both posts report the whole run.
+end of the run has not settled, and both posts report the whole run. The
+startup post also stopped without a figure on a dead clock, as the recovery
+post once did, and now reports the whole run from 1.62 V as well.
 
 Chopper phases overlapped on the OTA inputs
 -------------------------------------------

@@ -331,6 +331,12 @@ def ramps(time, starts, half, tau):
     return np.where(active, 1.8 * (1 - np.exp(-since / tau)), 0.0)
 
 
+def test_startup_reports_a_dead_clock_as_not_settled(tmp_path, monkeypatch):
+    figures, _ = run_startup(tmp_path, monkeypatch, [])
+    assert figures["settle_us"] == pytest.approx(1e6 * (STARTUP_STOP - REACHED), abs=1e-3)
+    assert figures["periods"] == 0
+
+
 def write_recover_run(folder, count):
     """The files that the recover post reads: count periods on the period equation from 50 ns, and
     nothing after them."""

@@ -148,6 +148,38 @@ def final_error(data, start, stop):
     return float(np.mean(errors))
 
 
+def window_margin(data, start, stop):
+    """Shortest time from a transfer switch opening to the end of the ramp that closed it.
+
+    Transfer A runs while B ramps, and cmp2 ends it when B crosses vlow. B's ramp ends when rsta
+    opens, and by then Cs_a must be back on capa and emptied by the reset switch.
+    """
+    time = data["time"]
+    supply = float(np.mean(data["v(vdd)"][time >= start]))
+    margins = []
+    for transfer, own_reset, other_reset in (("v(x1.xa)", "v(x1.rsta)", "v(x1.rstb)"),
+                                             ("v(x1.xb)", "v(x1.rstb)", "v(x1.rsta)")):
+        closes = crossings(time, data[transfer], 0.5 * supply, "fall")
+        begins = crossings(time, data[other_reset], 0.5 * supply, "fall")
+        for end in crossings(time, data[own_reset], 0.5 * supply, "fall", start, stop):
+            earlier = begins[begins < end]
+            if len(earlier) == 0:
+                continue
+            begin = earlier[-1]
+            if np.interp(end, time, data[transfer]) >= 0.5 * supply:
+                # The transfer is still open when the ramp ends, so the margin is negative.
+                later = closes[closes > end]
+                margins.append(end - (later[0] if len(later) else time[-1]))
+                continue
+            inside = closes[(closes > begin) & (closes <= end)]
+            if len(inside) == 0:
+                raise MeasurementError(f"no transfer during the ramp that ends at {end:.4g} s")
+            margins.append(end - inside[-1])
+    if len(margins) < 4:
+        raise MeasurementError(f"{len(margins)} transfer windows found, need 4")
+    return float(np.min(margins))
+
+
 def mean_between(data, name, start, stop):
     time = data["time"]
     part = (time >= start) & (time <= stop)
@@ -157,7 +189,8 @@ def mean_between(data, name, start, stop):
 def osc():
     folder = run_folder()
     names = ["v(vdd)", "v(clk)", "v(hold)", "v(x1.xcore.capa)", "v(x1.xcore.capb)", "v(x1.vth)",
-             "v(x1.vint)", "v(x1.rsta)", "v(x1.rstb)", "v(x1.vref)", "i(vsupply)", "i(vforce)"]
+             "v(x1.vint)", "v(x1.rsta)", "v(x1.rstb)", "v(x1.vref)", "v(x1.xa)", "v(x1.xb)", "i(vsupply)",
+             "i(vforce)"]
     data = load(folder, "osc.data", names)
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
@@ -190,6 +223,7 @@ def osc():
         "cmp1_delay_ns": 1e9 * delay,
         "loop_delay_ns": 1e9 * loop,
         "final_error_mv": 1e3 * final_error(data, running[0], running[-1]),
+        "window_margin_ns": 1e9 * window_margin(data, running[0], running[-1]),
         "resistance_kohm": 1e-3 * resistance,
         "ct_ff": 1e15 * capacitance,
         "ramp_ct_ff": 1e15 * tau / resistance,
@@ -267,6 +301,14 @@ def ief():
     }
 
 
+def stopped(edges, end, period):
+    """A clock whose last edge lies more than two periods before the end of the run has stopped.
+
+    Its last periods can be regular and on the equation, so the settle time alone would pass it.
+    """
+    return end - edges[-1] > 2 * period
+
+
 def startup():
     """Time until every period lies within 2% of both the settled period and the period equation."""
     folder = run_folder()
@@ -279,13 +321,14 @@ def startup():
         reached = [supply_settled(data)]
     reached = reached[0]
     edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise", start=reached)
+    if len(edges) < MEASURE_PERIODS + 2:
+        # A dead clock is a missed row, not a bench that gave no figure.
+        return {"settle_us": 1e6 * (time[-1] - reached), "periods": max(len(edges) - 1, 0)}
     spans = periods(edges)
-    if len(spans) < MEASURE_PERIODS + 1:
-        raise MeasurementError(f"{len(spans)} periods after the supply reached 1.62 V")
     settled = float(np.mean(spans[-MEASURE_PERIODS:]))
     expected = equation_period(copy_resistance(data, supply) * copy_capacitance(folder, supply), RATIO)
     outside = np.nonzero((np.abs(spans / settled - 1.0) > 0.02) | (np.abs(spans / expected - 1.0) > 0.02))[0]
-    if len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS:
+    if stopped(edges, time[-1], settled) or (len(outside) and outside[-1] >= len(spans) - MEASURE_PERIODS):
         settle = time[-1] - reached
     else:
         settle = edges[outside[-1] + 1] - reached if len(outside) else 0.0
@@ -301,8 +344,8 @@ def recover():
     time = data["time"]
     supply = float(data["v(vdd)"][-1])
     edges = crossings(time, data["v(clk)"], 0.5 * supply, "rise")
-    if len(edges) < MEASURE_PERIODS + 2:
-        # A clock that stays dead, or never reaches a steady run of periods, has not recovered.
+    if len(edges) < MEASURE_PERIODS + 2 or stopped(edges, time[-1], np.median(periods(edges))):
+        # A clock that stays dead, stops, or never reaches a steady run of periods, has not recovered.
         return {"settle_us": 1e6 * time[-1], "periods": max(len(edges) - 1, 0)}
     spans = periods(edges)
     resistance = copy_resistance(data, supply)

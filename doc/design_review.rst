@@ -23,8 +23,9 @@ a row says otherwise, and the runs that made them are named in the table.
        the timing capacitor to sum (``cedro_sampler``). A late sample lowers
        vint by (Cs/Ci)(v_final - vref).
      - osc bench, figures vint_v and equation_error_pct, and the plot
-       ``doc/osc_tt.png`` from ``make sim`` (vint settles, then holds at vref
-       from 5.2 us). ief bench, residual_pct.
+       ``doc/osc_tt.png``, a copy of the ``build/osc_tt.png`` that
+       ``make sim`` draws (vint settles, then holds at vref from 5.2 us).
+       ief bench, residual_pct.
    * - R2
      - An edge-triggered toggle has dead states: cmp1 held high with the
        active capacitor above vth after power-up, and cmp1 never tripping.
@@ -38,7 +39,8 @@ a row says otherwise, and the runs that made them are named in the table.
        (``signoff sim signoff/cedro.toml recover --corner tt``). In the
        clean-clone CI run on 30de679 they settled in 0.93 us (vint at 0),
        1.46 us (vint at vdd) and 0.92 us (dead state).
-       The 1 ms whole-oscillator ramp is not run yet and is listed in
+       The 1 ms whole-oscillator ramp is run by ``make ramp_1ms`` at tt,
+       outside CI. It has not been run yet and is listed in
        ``signoff/pending``.
    * - R3
      - pfet_01v8 input pairs have no headroom at slow_cold.
@@ -97,8 +99,14 @@ a row says otherwise, and the runs that made them are named in the table.
      - A skewed inverter closed the transfer window 3 ns before the trip.
      - minor
      - cmp2 against vlow = 0.2 vdd closes the window.
-     - osc bench at every corner. The 5 ns rule is not yet printed as a
-       figure, and the crossings are not run.
+     - Row window_margin of ``signoff/cedro.toml``, at least 5 ns, from the
+       osc bench at every corner. The figure is the shortest time from xa
+       or xb falling to the end of the ramp during which it fell (the
+       transferred capacitor's reset switch opening), over the 24 running
+       half periods. It was 29.6 ns at tt, 35.9 ns at slow_cold and
+       23.6 ns at fast_hot on d3abbf5 (``signoff sim signoff/cedro.toml osc
+       --corner C --out build/osc_C``, extracted core). The crossings are
+       not run.
    * - R12
      - The held shift was too small at fast_hot.
      - minor

@@ -44,11 +44,10 @@ Block benches
 -------------
 
 Every bench of the configuration ran at all eight crossings with the extracted
-timing core, on the circuit of main at e5f4ee4 (``make crossings``, which runs
-``signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply``).
-The worst of the eight is given. The core was redrawn after this run (fb535bb,
-coupling of each timing node onto its held sample cut, units 8.81 um), and the
-crossings have not been rerun on the redrawn core.
+timing core, on the circuit of main at 81c9f3e, with the narrow reset switch
+of design-review R21 and the cascoded bias (``make crossings JOBS=3``, which
+runs ``signoff sim benches/crossings/crossings.toml logic cmp window ota bias
+supply osc``). The worst of the eight is given.
 
 .. list-table::
    :header-rows: 1
@@ -88,38 +87,38 @@ crossings have not been rerun on the redrawn core.
      - every crossing
    * - OTA loop gain
      - at least 60 dB
-     - 57.4 dB (missed)
+     - 57.3 dB (missed)
      - fast_hot_low
    * - OTA phase margin
      - at least 50 degrees
-     - 52.4 degrees
+     - 52.3 degrees
      - slow_passives_low_cold
    * - Bias start-up, 10 us and 1 ms ramps
      - at most 5 us
-     - 7.14 us (missed)
-     - fast_passives_high_cold, 1 ms ramp
+     - 0 us
+     - every crossing
 
 The OTA misses its gain at ff, 1.62 V and 85 C with the passives low. Its
-loop gain is 59.3 dB with vint low and 57.4 dB with vint high, because the
-short-channel output devices lose most of their output resistance there. The
-other seven crossings give 60.5 to 66.3 dB. An OTA redesigned for the 66 dB
-design target reached at least 65.7 dB at twelve crossings (``signoff sim
-benches/blocks/crossings_ota.toml ota --corner C``), but slowed the error
-feedback and was not kept, and a cascoded pair cost supply margin
-(``doc/failures.rst``). The miss is listed in ``signoff/pending``.
+loop gain is 59.1 dB with vint low and 57.3 dB with vint high. The other
+seven crossings give 60.3 to 66.3 dB. The miss is listed in
+``signoff/pending``.
 
-The bias miss is not a failed start. The block is running well before vdd
-reaches 1.62 V, but at ff and 0 C its current follows the supply by more
-than 5% between 1.62 and 1.98 V, and the 1 ms ramp takes 182 us over that
-span. The bench compares it with a copy at the final supply, so the figure
-is the time until vdd is nearly final. It is listed in ``signoff/pending``.
+The bias start-up missed on e5f4ee4 at fast_passives_high_cold after the 1 ms
+ramp (7.14 us), because the bias current followed the supply by more than 5%
+between 1.62 and 1.98 V and the bench compares it with a copy at the final
+supply. With an lvt cascode under every nfet of the beta multiplier and its
+output branch, the current moves by 1.3% or less over the supply range at
+every crossing (``doc/failures.rst``), and both ramps give 0 us everywhere.
 
 Whole oscillator
 ----------------
 
-The supply bench ran at the eight crossings in the same run, on the
-extracted core. Every crossing meets the supply row and the 0.20% design
-target.
+The supply bench and the osc bench ran at the eight crossings in the same
+run, on the extracted core. Every crossing meets the supply row and the
+0.20% design target, and the running period lies within the 1% design
+target of the period equation. The window margin is the shortest time from
+a transfer switch opening to the end of its ramp (design-review R11, at least
+5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -128,39 +127,65 @@ target.
      - Frequency at 1.8 V
      - Shift at 1.62 V
      - Shift at 1.98 V
+     - Against the equation
+     - Window margin
    * - slow_hot
-     - 6.202 MHz
-     - -0.066%
-     - +0.059%
+     - 6.212 MHz
+     - -0.036%
+     - +0.045%
+     - -0.808%
+     - 37.6 ns
    * - fast_hot_low
-     - 9.903 MHz
-     - -0.129%
-     - +0.119%
+     - 9.928 MHz
+     - -0.100%
+     - +0.114%
+     - +0.805%
+     - 20.7 ns
    * - sf
-     - 8.026 MHz
-     - -0.111%
-     - +0.102%
+     - 8.018 MHz
+     - -0.091%
+     - +0.069%
+     - +0.283%
+     - 29.9 ns
    * - fs
-     - 7.946 MHz
-     - -0.059%
-     - +0.093%
+     - 7.967 MHz
+     - -0.041%
+     - +0.062%
+     - -0.235%
+     - 24.7 ns
    * - slow_passives_low_cold
-     - 10.767 MHz
-     - -0.153%
-     - +0.120%
+     - 10.810 MHz
+     - -0.107%
+     - +0.084%
+     - +0.360%
+     - 20.8 ns
    * - slow_passives_low_hot
-     - 10.242 MHz
-     - -0.116%
-     - +0.093%
+     - 10.305 MHz
+     - -0.056%
+     - +0.063%
+     - +0.215%
+     - 21.7 ns
    * - fast_passives_high_cold
-     - 6.306 MHz
-     - -0.084%
-     - +0.047%
+     - 6.289 MHz
+     - -0.048%
+     - +0.017%
+     - -0.325%
+     - 38.8 ns
    * - fast_passives_high_hot
-     - 5.997 MHz
-     - -0.108%
-     - +0.094%
+     - 5.990 MHz
+     - -0.111%
+     - +0.073%
+     - -0.323%
+     - 40.0 ns
 
-The frequency column is the bench's value at 1.8 V, which at each crossing
-runs at that crossing's process, temperature and passives. Its spread, 6.0
-to 10.8 MHz, follows the passives' corners, as planned.
+The frequency column is the supply bench's value at 1.8 V, which at each
+crossing runs at that crossing's process, temperature and passives. Its
+spread, 6.0 to 10.8 MHz, follows the passives' corners, as planned. The osc
+bench runs at the crossing's own supply, and its equation figure is the
+running period against 2 R Ct ln(1/(1 - 0.4)) with R and Ct from the bench's
+copies. fast_hot_low gives the same supply figures as fast_hot, because the
+supply bench sweeps its own supply.
+
+On e5f4ee4, before the core was redrawn and the reset switch narrowed, the
+same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to
++0.120%.

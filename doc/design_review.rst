@@ -237,3 +237,67 @@ a row says otherwise, and the runs that made them are named in the table.
      - window bench, rows window_pulse_mismatch and window_start_mismatch
        (``signoff sim benches/blocks/blocks.toml window -j 3``, schematic),
        and window_start at the crossings.
+   * - R21
+     - The reset switch's channel charge set the period's offset from its
+       equation. At w=10 it pulled each timing node 6 to 11 mV below ground
+       as the ramp began, so the running period lay +2.33% above the
+       equation at fast_hot and startup_settle read 7.42 us there.
+     - blocks sign-off
+     - Reset switch w=2.52 (four fingers of 0.63 um), timing units 8.93 um.
+       The ramp start term at tt fell from +1.40% to +0.14% of the half
+       period. The running period lies +0.026%, -0.758% and +0.873% from
+       the equation at tt, slow_cold and fast_hot (``signoff sim
+       signoff/cedro.toml osc --corner C`` on 1c8d526, extracted core), and
+       the startup bench gives 0 us at every corner, with and without the
+       low plateaus (``signoff sim signoff/cedro.toml startup --corner C``).
+     - osc and startup benches at every corner, the osc bench at the eight
+       crossings (``make crossings``, ``doc/crossings.rst``), and the supply
+       bench at the corners, the 8 and the 30 draws and the crossings.
+   * - R22
+     - The model's period parameters came from a loop-opened copy of the
+       whole oscillator, so model_period agreed by construction.
+     - blocks sign-off
+     - Open. Parameters from benches that do not close the timing loop come
+       with the model's next revision.
+     - Listed in ``signoff/pending`` (model_review).
+   * - R23
+     - The model's white threshold noise counted cmp1's flicker twice.
+     - misleads
+     - Open, with the model's next revision.
+     - Listed in ``signoff/pending`` (model_review).
+   * - R24
+     - The model's supply sweep disagreed with the transistors by up to
+       0.04% at the ends of the range.
+     - misleads
+     - Open, with the model's next revision.
+     - Listed in ``signoff/pending`` (model_review).
+   * - R25
+     - No model test checked each half period on its own, so a swapped chop
+       sign passed.
+     - minor
+     - Open, with the model's next revision.
+     - Listed in ``signoff/pending`` (model_review).
+   * - R26
+     - The pending list was partly untrue: ci_time from an old run, the
+       1 ms whole-oscillator ramp said to be listed and not listed, and
+       R11's window margin neither printed nor listed.
+     - process
+     - Every row of ``signoff/pending`` is restated from a run of this
+       circuit. ``make ramp_1ms`` runs the 1 ms ramp at tt, and its row
+       stays in the pending list with its cost until it has been run. The
+       osc bench prints window_margin_ns, held by row window_margin (R11).
+     - ``signoff/pending`` against the last clean-clone CI run.
+   * - R27
+     - The ramp net had no estimated wire load outside the core, although
+       it sits on the active timing node through the multiplexer.
+     - minor
+     - 4 fF on ramp in the top cell, also on the timing node copy that
+       gives the equation's Ct, so the equation still holds the whole node.
+       Without it on the copy the equation read 0.45% high.
+     - osc bench at every corner.
+   * - R28
+     - The datasheet's source column was typed in, and its corners plot
+       labelled the corners as 1.8 V values.
+     - cosmetic
+     - Open, with the datasheet's next revision.
+     - Listed in ``signoff/pending`` (model_review).

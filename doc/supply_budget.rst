@@ -472,6 +472,75 @@ Notes:
   (-0.068% against -0.050%), and the ramp start and swing terms lie 0.11%
   and 0.09% above it. The total is 1.32%, 0.07% from the schematic.
 
+Narrow reset switch
+~~~~~~~~~~~~~~~~~~~
+
+The reset switch was then cut from w=10 to w=2.52, because its channel
+charge pulled each timing node several millivolts below ground at the start
+of every ramp (design-review R21, ``doc/failures.rst``). The same split on
+that core, at each corner's own supply, in % of the equation's half period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - fast_hot
+     - slow_cold
+   * - Skew between the reset switch and the track switch turning off
+     - +0.020
+     - +0.012
+     - +0.028
+   * - Track switch lag (Ron Cs)
+     - +0.127
+     - +0.114
+     - +0.191
+   * - Track switch turn-off
+     - -0.065
+     - +0.626
+     - -0.684
+   * - Ramp start
+     - +0.143
+     - +0.334
+     - -0.083
+   * - R Ct with the supply and the swing
+     - -0.137
+     - -0.103
+     - -0.239
+   * - of which the fitted ramp's R Ct
+     - -0.316
+     - -0.429
+     - -0.306
+   * - Integrator input error
+     - -0.220
+     - -0.322
+     - -0.159
+   * - Charge onto sum
+     - +0.132
+     - +0.192
+     - +0.152
+   * - vref away from 0.4 vdd
+     - +0.025
+     - +0.017
+     - +0.037
+   * - Total of the terms
+     - +0.024
+     - +0.871
+     - -0.758
+   * - osc bench, equation_error_pct
+     - +0.026
+     - +0.873
+     - -0.758
+
+The columns pair ``signoff sim benches/probe/probe.toml supply_terms
+--corner tt,fast_hot,slow_cold`` with ``signoff sim signoff/cedro.toml osc
+--corner C``, both on 1c8d526 (extracted core), through ``python3 -m
+cedro_meas.terms offset``. The ramp start at tt falls from +1.398% to
++0.143%. The offset that remains at the corners is mostly the track switch's
+turn-off. Its channel charge follows the threshold of the lvt device, while
+the MIM pair that returns it is a fixed part of vdd, so it is under-cancelled
+at fast_hot and over-cancelled at slow_cold.
+
 Mismatch
 --------
 

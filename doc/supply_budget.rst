@@ -18,6 +18,12 @@ its first use there was the split of the offset from the period equation
 +0.060% on e5f4ee4, and its 8 draws -0.127% to +0.087%. On the redrawn core
 of 2e5a193 it gives -0.082% and +0.067% at 8.012 MHz (``signoff sim
 signoff/cedro.toml supply --corner tt --samples 0``, extracted).
+With the narrow reset switch of design-review R21 and the cascoded bias
+(17ed888) it gives -0.061% and +0.040% at tt, -0.050% and +0.011% at
+slow_cold and -0.100% and +0.114% at fast_hot (``signoff sim
+signoff/cedro.toml supply --corner tt,slow_cold,fast_hot --samples 0``,
+extracted). The supply split itself has not been redone on this core, and
+only the offset from the period equation was (section below).
 
 How the split is made
 ---------------------
@@ -544,9 +550,13 @@ at fast_hot and over-cancelled at slow_cold.
 Mismatch
 --------
 
-``make mismatch`` (``signoff sim signoff/cedro.toml supply --corner tt
---samples 30 -j 8 --out build/mismatch``) ran on commit 50d928b with the
-extracted core. The 30 draws gave a supply shift from -0.138% (draw 13) to
-+0.103%, inside the 0.20% design target, and frequencies from 7.962 to
-8.013 MHz, so no draw locked fast. The crossings have not been run on this
-circuit.
+``make mismatch JOBS=4`` (``signoff sim signoff/cedro.toml supply --corner
+tt --samples 30 -j 4 --out build/mismatch``) ran on 81c9f3e, with the narrow
+reset switch and the cascoded bias, on the extracted core. The 30 draws gave
+a supply shift from -0.152% (draw 16) to +0.057% (draw 30), inside the 0.20%
+design target, and frequencies from 7.980 to 8.031 MHz. The same run at the
+corner itself gave -0.061% and +0.040% at 8.000 MHz. It took 55 minutes and
+177 CPU minutes beside the crossings run.
+
+On 50d928b, with the w=10 reset switch, the same command gave -0.138%
+(draw 13) to +0.103%, and frequencies from 7.962 to 8.013 MHz.

@@ -2,10 +2,12 @@
 
 * LOCAL BIAS
 * The tail and the output load run from a wide lvt diode, so their saturation voltage stays near 0.1 V at 1.62 V and 0 C.
+* At w=16 the load's vdsat reached 0.21 V at ff and 85 C. With vint at 1.3 V and vdd at 1.62 V it then sat 0.32 V
+* from vdd, its conductance rose eightfold, and the loop gain fell to 57.4 dB. At w=48 its vdsat there is 0.14 V.
 xmb1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb3 ptail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb4 ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ three times w, a third of the density
 
 * CHOP CLOCK
 xmci chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -23,13 +25,15 @@ xsi4n inp chop gatea vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsi4p inp chopb gatea vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST STAGE
-xmt1 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt1 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one diode current each
+xmt2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * wells on the tail to avoid body effect in the 0.27 V headroom
 * The input gates swap between sum and vref at every chop and carry their charge with them.
 * At w=16 l=2 this moved the held sample by 1.9 mV between 1.62 V and 1.98 V, at w=8 l=1 by 0.6 mV.
-xm1a draina gatea tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1b drainb gateb tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=6.93 l=1.155 keeps the 8 um2 gate of w=8 l=1. The pair's conductance, which sets the first stage's gain,
+* falls by a fifth for 9% of its gm.
+xm1a draina gatea tail tail sky130_fd_pr__pfet_01v8_lvt w=6.93 l=1.155 ad=2.01 as=2.01 pd=14.44 ps=14.44
+xm1b drainb gateb tail tail sky130_fd_pr__pfet_01v8_lvt w=6.93 l=1.155 ad=2.01 as=2.01 pd=14.44 ps=14.44
 xm2a draina mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2b drainb mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -45,13 +49,16 @@ xsm4n draina chop stage1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsm4p draina chopb stage1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-* three mirror units at the mirror's current density, so stage1 sits at the diode voltage
-xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4a out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4b out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4c out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* With vint at 0.3 V the gain devices sit 0.3 V above vss. At the mirror's density (w=8 l=4) their vdsat
+* reached 0.19 V at fast_hot and the loop gain fell to 61.1 dB. At w=16 l=2 they run in weak inversion
+* with 60% more gm for the same gate area. Their gate then sits 50 to 105 mV under the mirror diode,
+* which leaves a systematic input offset of -0.9 to -2.2 mV that chopping does not remove.
+xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4a out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ one diode current each
+xm4b out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xm4c out ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * COMPENSATION
 xrz stage1 zero vss sky130_fd_pr__res_high_po w=0.69 l=43 $ near 20 kOhm, puts the zero in the left half plane

@@ -51,7 +51,7 @@ xsm4p draina chopb stage1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * SECOND STAGE
 * With vint at 0.3 V the gain devices sit 0.3 V above vss. At the mirror's density (w=8 l=4) their vdsat
 * reached 0.19 V at fast_hot and the loop gain fell to 61.1 dB. At w=16 l=2 they run in weak inversion
-* with 60% more gm for the same gate area. Their gate then sits 50 to 105 mV under the mirror diode,
+* with two thirds more gm for the same gate area. Their gate then sits 50 to 95 mV under the mirror diode,
 * which leaves a systematic input offset of -0.9 to -2.2 mV that chopping does not remove.
 xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

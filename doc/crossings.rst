@@ -99,14 +99,16 @@ crossings have not been rerun on the redrawn core.
      - 7.14 us (missed)
      - fast_passives_high_cold, 1 ms ramp
 
-The OTA misses its gain at ff, 1.62 V and 85 C with the passives low. Its
-loop gain is 59.3 dB with vint low and 57.4 dB with vint high, because the
-short-channel output devices lose most of their output resistance there. The
-other seven crossings give 60.5 to 66.3 dB. An OTA redesigned for the 66 dB
-design target reached at least 65.7 dB at twelve crossings (``signoff sim
-benches/blocks/crossings_ota.toml ota --corner C``), but slowed the error
-feedback and was not kept, and a cascoded pair cost supply margin
-(``doc/failures.rst``). The miss is listed in ``signoff/pending``.
+The OTA missed its gain at ff, 1.62 V and 85 C with the passives low. Its
+loop gain was 59.3 dB with vint low and 57.4 dB with vint high, because its
+lvt load left saturation with 0.32 V across it. The OTA was resized after
+this run (``doc/failures.rst``, "OTA output stage out of saturation near the
+rails"). With the resized OTA (d9da6d2) the ota bench gives 64.3 dB
+at fast_hot_low and 65.8 to 68.2 dB at the other seven crossings, with at
+least 61.6 degrees of phase margin (``signoff sim
+benches/crossings/crossings.toml ota --corner C``, schematic). The thirteen
+corners of ``benches/blocks/crossings_ota.toml`` give 64.3 to 68.3 dB and at
+least 61.6 degrees.
 
 The bias miss is not a failed start. The block is running well before vdd
 reaches 1.62 V, but at ff and 0 C its current follows the supply by more

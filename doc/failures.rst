@@ -624,3 +624,179 @@ At slow_cold a 2.8 us oscillator run still drifted by 0.074% over its last six
 periods (``signoff sim signoff/cedro.toml model --corner slow_cold`` on
 fb535bb), so the bench failed its own check. Fix: the run is 3.4 us, which
 gave a drift of 0.004% at slow_cold on 2c1a430.
+
+OTA output stage out of saturation near the rails
+-------------------------------------------------
+
+The ota bench gave 57.4 dB at fast_hot_low and 61.1 dB at fast_hot, against
+the 60 dB limit and the 66 dB design target. An operating-point print of the
+loop with vint held at 0.3 V and at 1.3 V put both losses in the output
+stage (``signoff sim benches/blocks/crossings_ota.toml otaop --corner
+ff_lv_hot_low``, which is fast_hot_low, and with ``--at vdd=1.98`` for
+fast_hot, schematic):
+
+- With vint at 1.3 V and vdd at 1.62 V the lvt load (three w=32 l=4) had
+  0.32 V across it and a vdsat of 0.21 V at ff and 85 C. Its conductance
+  rose from 0.50 to 4.18 uS, seven times that of the gain devices.
+- With vint at 0.3 V the gain devices (three w=8 l=4, at the mirror's
+  density) had a vdsat of 0.19 V at fast_hot, and their conductance rose
+  from 0.63 to 3.55 uS.
+
+The threshold divider also loads vint with about 540 kOhm (R3 in series with
+R1 and R2 in parallel), so the second stage's gain cannot exceed its gm times
+that resistance, and more gm helps as much as a lower device conductance. The
+first stage gives 31 to 35 dB, and there the pair's conductance is four times
+the mirror's.
+
+Fix, in ``circuits/cedro_ota.sp``:
+
+- The ptail diode, the tail and the load are three times as wide at the same
+  lengths, so the tail current stays and the load's rises by about 7%
+  (weak inversion at l=4). At fast_hot_low with vint at 1.3 V the load's vdsat
+  falls to 0.14 V and its conductance to 2.48 uS.
+- The gain devices are w=16 l=2, the same gate area at four times the W/L.
+  They run in weak inversion with about two thirds more gm (379 against
+  225 uS at fast_hot).
+- The pair is w=6.93 l=1.155 with the same 8 um2 gate, so it carries the
+  same chop charge. Its conductance falls by a fifth and its gm by 9%, and
+  the loop's unity gain at tt stays near 17 MHz.
+
+The gain devices no longer run at the mirror's density. Their gate sits 53
+to 95 mV under the diode voltage (otaop bench at the thirteen corners), which gives a systematic input offset of
+-0.9 to -2.2 mV (vos in both chop states of the ota bench) that chopping does
+not remove. It raises the held sample, and the frequency at 1.8 V rises by
+0.35% at tt. Its change with the supply is part of the supply bench figures
+below, which improve at both corners.
+
+The figures are from the commands named in the rows, with the extracted core
+in the whole-oscillator benches and every other block from its schematic.
+The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former OTA
+     - New OTA
+   * - Loop gain at tt, slow_cold, fast_hot (dB), ``signoff sim
+       signoff/cedro.toml ota --corner C``
+     - 65.0, 64.7, 61.1
+     - 67.7, 67.2, 66.2
+   * - Phase margin at tt, slow_cold, fast_hot (degrees)
+     - 62.0, 65.6, 56.3
+     - 71.8, 73.5, 68.3
+   * - Loop unity gain at vint = 0.3 V, tt (MHz)
+     - 17.1
+     - 16.9
+   * - Loop gain, worst of the eight crossings (dB), ``signoff sim
+       benches/crossings/crossings.toml ota --corner C``
+     - 57.4 at fast_hot_low
+     - 64.3 at fast_hot_low
+   * - Phase margin, worst of the eight crossings (degrees)
+     - 52.4 at slow_passives_low_cold
+     - 61.6 at slow_passives_low_hot
+   * - OTA current at tt (uA), ``signoff sim
+       benches/blocks/crossings_ota.toml otacurrent --corner tt``
+     - 36.7
+     - 38.0
+   * - Supply shift at tt, 1.62 V and 1.98 V (%), ``signoff sim
+       signoff/cedro.toml supply --corner tt --samples 0``
+     - -0.049, +0.031
+     - -0.004, +0.027
+   * - Supply shift at fast_hot (%)
+     - -0.093, +0.103
+     - -0.011, +0.068
+   * - Supply shift, mismatch samples 1 to 4 at tt (%), ``signoff sim -j 1
+       signoff/cedro.toml supply --corner tt --samples 4``
+     - -0.058 to -0.025, +0.011 to +0.034
+     - +0.027 to +0.057, -0.022 to -0.006
+   * - ief residual at slow_cold (%), ``signoff sim signoff/cedro.toml ief
+       --corner slow_cold``
+     - not run
+     - 0.46
+
+Both runs of each supply bench are on the same tree (main at 24c483c, with
+the narrower reset switches), so the former figures differ from those in the
+entries above. The systematic offset changes by 0.3 mV between
+fast_hot_low and fast_hot (-2.24 and -1.93 mV in the ota bench), which is
+worth near 0.05% of frequency, and how much of the gain in supply margin
+comes from it rather than from the loop gain is not isolated. In the four
+mismatch samples the slope changes sign, so the frequency falls with the
+supply, and the worst sample is as far out as before (0.057% against
+0.058%). The new OTA's offset term thus overcorrects once mismatch is added,
+and a run with all eight draws and at fast_hot is the next check. The entries below show that the supply shift
+follows small changes of this OTA, so any later change to it reruns the
+supply bench at tt and fast_hot.
+
+Gain devices matched to a lower-density mirror
+----------------------------------------------
+
+The first fix kept the second stage at the mirror's density and lowered both
+together, with the wider load of the entry above
+(``signoff sim signoff/cedro.toml ota --corner C`` and the crossings,
+schematic):
+
+- Mirror and gain devices at w=16 l=4 gave 64.8 dB at fast_hot, but the
+  doubled gate on stage1 cut the phase margin to 34.6 degrees at
+  slow_passives_low_hot.
+- At w=16 l=2 the phase margin stayed above 62 degrees, but the short mirror
+  doubled its own conductance and fast_hot gave 63.4 dB.
+- At w=12 l=3 fast_hot gave 63.7 dB.
+
+Each of them also changes the chopped drains and the mirror node. Fix: the
+mirror stays at w=8 l=4 and only the gain devices change.
+
+Half tail current with six gain devices lost the unity gain
+-----------------------------------------------------------
+
+To lower the mirror's density without redrawing it, the tail current was
+halved and the second stage got six mirror units at that density, for the
+same output current. The offset stayed at the former 0.1 mV and fast_hot
+gave 65.6 dB, but the loop's unity gain fell to 9.3 MHz at tt. With the
+Miller capacitor cut to 0.15 and 0.2 pF to restore it, the phase margin fell
+to 22 and 31 degrees at slow_passives_low_hot, because stage1 now carries
+twice the gate (ota bench, schematic). Fix: not kept.
+
+A fourth output unit and a leaner local bias cost supply margin
+---------------------------------------------------------------
+
+A variant of the new OTA had a fourth gain device and load unit, and spent
+the current on it by feeding the ptail diode a quarter of the bias current
+(xmb1 w=2, xmb2 w=4, xmb4 w=12). With the former pair and a 0.3 pF Miller
+capacitor it gave 66.1 dB at fast_hot and 64.0 dB at fast_hot_low, with the
+longer pair and 0.26 pF 67.0 and 64.8 dB. The supply bench moved the wrong
+way in both (``signoff sim signoff/cedro.toml supply --corner C --samples
+0``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply shift (%)
+     - Former OTA
+     - Former pair
+     - Longer pair
+   * - tt, 1.62 V and 1.98 V
+     - -0.049, +0.031
+     - -0.014, +0.049
+     - -0.031, +0.076
+   * - fast_hot
+     - -0.093, +0.103
+     - -0.067, +0.159
+     - -0.069, +0.154
+
+The pair is not the cause, since both pairs gave the same shift at fast_hot.
+The first suspect is the fourth unit's gate on stage1. At each chop stage1
+is switched onto the other drain, which sits 53 to 95 mV higher, and the
+larger gate carries a third more charge across. Fix: three units and the
+former bias chain.
+
+Longer gain devices with a larger Miller capacitor
+--------------------------------------------------
+
+Three gain devices of w=20 l=2.5 with a 0.33 pF Miller capacitor gave
+66.2 dB at fast_hot, 63.9 dB at fast_hot_low and 16.8 MHz at tt. The supply
+bench gave -0.027% and +0.074% at fast_hot, better than the former OTA, but
+-0.029% and +0.055% at tt, where the 1.98 V end was +0.031% before
+(``signoff sim signoff/cedro.toml supply --corner C --samples 0``,
+extracted core). Fix: w=16 l=2 at 0.3 pF, with the longer pair for the last
+0.7 dB.

@@ -706,13 +706,16 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
    * - Supply shift at fast_hot (%)
      - -0.093, +0.103
      - -0.011, +0.068
+   * - Supply shift at slow_cold (%)
+     - -0.042, +0.003
+     - +0.034, -0.021
    * - Supply shift, mismatch samples 1 to 4 at tt (%), ``signoff sim -j 1
        signoff/cedro.toml supply --corner tt --samples 4``
      - -0.058 to -0.025, +0.011 to +0.034
      - +0.027 to +0.057, -0.022 to -0.006
    * - ief residual at slow_cold (%), ``signoff sim signoff/cedro.toml ief
        --corner slow_cold``
-     - not run
+     - 0.12
      - 0.46
 
 Both runs of each supply bench are on the same tree (main at 24c483c, with
@@ -720,10 +723,10 @@ the narrower reset switches), so the former figures differ from those in the
 entries above. The systematic offset changes by 0.3 mV between
 fast_hot_low and fast_hot (-2.24 and -1.93 mV in the ota bench), which is
 worth near 0.05% of frequency, and how much of the gain in supply margin
-comes from it rather than from the loop gain is not isolated. In the four
-mismatch samples the slope changes sign, so the frequency falls with the
-supply, and the worst sample is as far out as before (0.057% against
-0.058%). The new OTA's offset term thus overcorrects once mismatch is added,
+comes from it rather than from the loop gain is not isolated. At slow_cold
+and in the four mismatch samples at tt the slope changes sign, so the frequency falls with the
+supply. The worst figure is smaller at slow_cold (0.034% against 0.042%)
+and the worst sample is as far out as before (0.057% against 0.058%). The new OTA's offset term thus overcorrects once mismatch is added,
 and a run with all eight draws and at fast_hot is the next check. The entries below show that the supply shift
 follows small changes of this OTA, so any later change to it reruns the
 supply bench at tt and fast_hot.

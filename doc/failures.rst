@@ -720,14 +720,17 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
 
 Both runs of each supply bench are on the same tree (main at 24c483c, with
 the narrower reset switches), so the former figures differ from those in the
-entries above. The systematic offset changes by 0.3 mV between
-fast_hot_low and fast_hot (-2.24 and -1.93 mV in the ota bench), which is
-worth near 0.05% of frequency, and how much of the gain in supply margin
-comes from it rather than from the loop gain is not isolated. At slow_cold
-and in the four mismatch samples at tt the slope changes sign, so the frequency falls with the
-supply. The worst figure is smaller at slow_cold (0.034% against 0.042%)
-and the worst sample is as far out as before (0.057% against 0.058%). The new OTA's offset term thus overcorrects once mismatch is added,
-and a run with all eight draws and at fast_hot is the next check. The entries below show that the supply shift
+entries above. The systematic offset changes by 0.3 mV between fast_hot_low
+and fast_hot (-2.24 and -1.93 mV in the ota bench), which is worth near 0.05%
+of frequency, and how much of the gain in supply margin comes from it rather
+than from the loop gain is not isolated.
+
+At slow_cold and in the four mismatch samples at tt the slope changes sign,
+so the frequency falls with the supply. The worst figure is still smaller at
+slow_cold (0.034% against 0.042%), and the worst sample is as far out as
+before (0.057% against 0.058%). The offset term thus overcorrects where the
+other terms are small, and a run of all eight draws, and of draws at
+fast_hot, is the next check. The entries below show that the supply shift
 follows small changes of this OTA, so any later change to it reruns the
 supply bench at tt and fast_hot.
 

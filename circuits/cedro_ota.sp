@@ -53,6 +53,8 @@ xsm4p draina chopb stage1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * reached 0.19 V at fast_hot and the loop gain fell to 61.1 dB. At w=16 l=2 they run in weak inversion
 * with two thirds more gm for the same gate area. Their gate then sits 50 to 95 mV under the mirror diode,
 * which leaves a systematic input offset of -0.9 to -2.2 mV that chopping does not remove.
+* The offset's change with vdd now sets the sign of the oscillator's supply shift, so any change
+* here reruns the supply bench at tt and fast_hot.
 xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -665,8 +665,8 @@ The gain devices no longer run at the mirror's density. Their gate sits 53
 to 95 mV under the diode voltage (otaop bench at the thirteen corners), which gives a systematic input offset of
 -0.9 to -2.2 mV (vos in both chop states of the ota bench) that chopping does
 not remove. It raises the held sample, and the frequency at 1.8 V rises by
-0.35% at tt. Its change with the supply is part of the supply bench figures
-below, which improve at both corners.
+0.35% at tt. The offset also changes with the supply, and that change now
+sets the sign of the supply shift (below).
 
 The figures are from the commands named in the rows, with the extracted core
 in the whole-oscillator benches and every other block from its schematic.
@@ -702,10 +702,10 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
    * - Supply shift at tt, 1.62 V and 1.98 V (%), ``signoff sim
        signoff/cedro.toml supply --corner tt --samples 0``
      - -0.049, +0.031
-     - -0.004, +0.027
+     - +0.027, -0.004
    * - Supply shift at fast_hot (%)
      - -0.093, +0.103
-     - -0.011, +0.068
+     - +0.068, -0.011
    * - Supply shift at slow_cold (%)
      - -0.042, +0.003
      - +0.034, -0.021
@@ -720,19 +720,24 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
 
 Both runs of each supply bench are on the same tree (main at 24c483c, with
 the narrower reset switches), so the former figures differ from those in the
-entries above. The systematic offset changes by 0.3 mV between fast_hot_low
-and fast_hot (-2.24 and -1.93 mV in the ota bench), which is worth near 0.05%
-of frequency, and how much of the gain in supply margin comes from it rather
-than from the loop gain is not isolated.
+entries above. The worst supply shift falls at every corner run (0.027%
+against 0.049% at tt, 0.068% against 0.103% at fast_hot, 0.034% against
+0.042% at slow_cold), and the worst of the four mismatch samples is as far
+out as before (0.057% against 0.058%). The slope, though, changes sign: the
+frequency now falls as the supply rises, nominal and in every sample.
 
-At slow_cold and in the four mismatch samples at tt the slope changes sign,
-so the frequency falls with the supply. The worst figure is still smaller at
-slow_cold (0.034% against 0.042%), and the worst sample is as far out as
-before (0.057% against 0.058%). The offset term thus overcorrects where the
-other terms are small, and a run of all eight draws, and of draws at
-fast_hot, is the next check. The entries below show that the supply shift
-follows small changes of this OTA, so any later change to it reruns the
-supply bench at tt and fast_hot.
+The cause is the systematic offset. It is 0.31 mV less negative at fast_hot
+than at fast_hot_low (-1.93 against -2.24 mV in the ota bench), against 0.06
+mV for the former OTA. Across the variants of this entry and the entries
+below the shift at 1.62 V and fast_hot follows that change at about 0.6% a
+mV: -0.093% at 0.06 mV, +0.068% at 0.31 mV, +0.087% at 0.36 mV (the kept
+circuit with the former pair) and +0.159% at 0.46 mV. The new OTA thus
+cancels the other terms' slope with a slope of its own, and overshoots it.
+This is the kind of cancellation that the entry "Chopper phases overlapped on
+the OTA inputs" describes. It holds the supply row with more margin than
+before, but the OTA's offset now belongs to the supply budget, and every
+later change to the OTA, the sampler or the core reruns the supply bench at
+tt and fast_hot.
 
 Gain devices matched to a lower-density mirror
 ----------------------------------------------
@@ -783,26 +788,26 @@ way in both (``signoff sim signoff/cedro.toml supply --corner C --samples
      - Longer pair
    * - tt, 1.62 V and 1.98 V
      - -0.049, +0.031
-     - -0.014, +0.049
-     - -0.031, +0.076
+     - +0.049, -0.014
+     - +0.076, -0.031
    * - fast_hot
      - -0.093, +0.103
-     - -0.067, +0.159
-     - -0.069, +0.154
+     - +0.159, -0.067
+     - +0.154, -0.069
 
 The pair is not the cause, since both pairs gave the same shift at fast_hot.
-The first suspect is the fourth unit's gate on stage1. At each chop stage1
-is switched onto the other drain, which sits 53 to 95 mV higher, and the
-larger gate carries a third more charge across. Fix: three units and the
-former bias chain.
+With four units at a lower current each, the gain devices sit further under
+the diode voltage, and the systematic offset changes by 0.46 and 0.40 mV
+from fast_hot_low to fast_hot (ota bench), against 0.31 mV for the kept
+circuit. Fix: three units and the former bias chain.
 
 Longer gain devices with a larger Miller capacitor
 --------------------------------------------------
 
 Three gain devices of w=20 l=2.5 with a 0.33 pF Miller capacitor gave
 66.2 dB at fast_hot, 63.9 dB at fast_hot_low and 16.8 MHz at tt. The supply
-bench gave -0.027% and +0.074% at fast_hot, better than the former OTA, but
--0.029% and +0.055% at tt, where the 1.98 V end was +0.031% before
+bench gave +0.074% and -0.027% at fast_hot, better than the former OTA, but
++0.055% and -0.029% at tt, beyond the former worst of 0.049%
 (``signoff sim signoff/cedro.toml supply --corner C --samples 0``,
 extracted core). Fix: w=16 l=2 at 0.3 pF, with the longer pair for the last
 0.7 dB.

@@ -670,6 +670,9 @@ sets the sign of the supply shift (below).
 
 The figures are from the commands named in the rows, with the extracted core
 in the whole-oscillator benches and every other block from its schematic.
+The supply runs at fast_hot and slow_cold, and the ief run, used the circuit
+before its comments were written, whose load drain perimeter read 192.6
+rather than 192.58 um. At tt that difference moved the shift by 0.002%.
 The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
 
 .. list-table::
@@ -702,7 +705,7 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
    * - Supply shift at tt, 1.62 V and 1.98 V (%), ``signoff sim
        signoff/cedro.toml supply --corner tt --samples 0``
      - -0.049, +0.031
-     - +0.027, -0.004
+     - +0.026, -0.006
    * - Supply shift at fast_hot (%)
      - -0.093, +0.103
      - +0.068, -0.011
@@ -710,9 +713,14 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
      - -0.042, +0.003
      - +0.034, -0.021
    * - Supply shift, mismatch samples 1 to 4 at tt (%), ``signoff sim -j 1
-       signoff/cedro.toml supply --corner tt --samples 4``
+       signoff/cedro.toml supply --corner tt --samples 4`` for the former
+       OTA, the run below for the new one
      - -0.058 to -0.025, +0.011 to +0.034
-     - +0.027 to +0.057, -0.022 to -0.006
+     - +0.026 to +0.054, -0.023 to -0.002
+   * - Supply shift, mismatch samples 1 to 8 at tt (%), ``signoff sim -j 2
+       signoff/cedro.toml supply --corner tt --samples 8``
+     - not run
+     - -0.012 to +0.066, -0.023 to +0.001
    * - ief residual at slow_cold (%), ``signoff sim signoff/cedro.toml ief
        --corner slow_cold``
      - 0.12
@@ -720,11 +728,12 @@ The OTA current is from ``benches/blocks/otacurrent.sp`` with vint at 0.8 V.
 
 Both runs of each supply bench are on the same tree (main at 24c483c, with
 the narrower reset switches), so the former figures differ from those in the
-entries above. The worst supply shift falls at every corner run (0.027%
+entries above. The worst supply shift falls at every corner run (0.026%
 against 0.049% at tt, 0.068% against 0.103% at fast_hot, 0.034% against
-0.042% at slow_cold), and the worst of the four mismatch samples is as far
-out as before (0.057% against 0.058%). The slope, though, changes sign: the
-frequency now falls as the supply rises, nominal and in every sample.
+0.042% at slow_cold), and the worst of the first four mismatch samples is
+0.054% against 0.058%. The worst of all eight samples is 0.066% (sample 7 at
+1.62 V), within the 0.20% design target. The slope, though, changes sign: the
+frequency now falls as the supply rises, nominal and in almost every sample.
 
 The cause is the systematic offset. It is 0.31 mV less negative at fast_hot
 than at fast_hot_low (-1.93 against -2.24 mV in the ota bench), against 0.06

@@ -98,10 +98,16 @@ supply osc``). The worst of the eight is given.
      - 0 us
      - every crossing
 
-The OTA misses its gain at ff, 1.62 V and 85 C with the passives low. Its
-loop gain is 59.1 dB with vint low and 57.3 dB with vint high. The other
-seven crossings give 60.3 to 66.3 dB. The miss is listed in
-``signoff/pending``.
+The OTA missed its gain at ff, 1.62 V and 85 C with the passives low. Its
+loop gain was 59.3 dB with vint low and 57.4 dB with vint high, because its
+lvt load left saturation with 0.32 V across it. The OTA was resized after
+this run (``doc/failures.rst``, "OTA output stage out of saturation near the
+rails"). With the resized OTA (d9da6d2) the ota bench gives 64.3 dB
+at fast_hot_low and 65.8 to 68.2 dB at the other seven crossings, with at
+least 61.6 degrees of phase margin (``signoff sim
+benches/crossings/crossings.toml ota --corner C``, schematic). The thirteen
+corners of ``benches/blocks/crossings_ota.toml`` give 64.3 to 68.3 dB and at
+least 61.6 degrees.
 
 The bias start-up missed on e5f4ee4 at fast_passives_high_cold after the 1 ms
 ramp (7.14 us), because the bias current followed the supply by more than 5%

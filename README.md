@@ -159,7 +159,7 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
 
 - Floorplan. Three blocks of switches and comparator sit along the bottom,
   each a row of nfets and a row of pfets between metal 2 channels inside a
-  substrate guard ring. The A switches (reset switch in four fingers, lvt
+  substrate guard ring. The A switches (reset switch in four fingers of 0.63 um, lvt
   track switch in two, transfer gate, multiplexer gate and four inverters)
   are on the left, the B switches mirror them on the right, and cmp1 sits
   between them in its own guard ring. The two injection cancellation
@@ -189,9 +189,10 @@ The picture is generated from the GDS by `make layout_png` (`layout/cedro_core_p
 - Area: 12,531 um2 (about 110 um by 114 um), signoff's figure
   cedro_core.area_um2.
 
-The timing units are 8.81 um, sized on the extracted core, which runs at
-8.012 MHz at tt in the whole oscillator (`signoff sim signoff/cedro.toml osc
---corner tt` on 2e5a193). The schematic alone
+The timing units are 8.93 um, sized on the extracted core with the narrow
+reset switch (w=2.52 in four fingers), which runs at 7.999 MHz at tt in the
+core's own bench (`signoff sim signoff/cedro_core.toml osc --corner tt` on
+b9b6b8c). The schematic alone
 runs fast, since it lacks the wiring and plate-edge capacitance. Every
 whole-oscillator bench in `signoff/cedro.toml` simulates this extracted core.
 

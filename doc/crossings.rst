@@ -47,7 +47,10 @@ Every bench of the configuration ran at all eight crossings with the extracted
 timing core, on the circuit of main at 81c9f3e, with the narrow reset switch
 of design-review R21 and the cascoded bias (``make crossings JOBS=3``, which
 runs ``signoff sim benches/crossings/crossings.toml logic cmp window ota bias
-supply osc``). The worst of the eight is given.
+supply osc``). The OTA was resized after that run, and the benches that it
+moves ran again on 4e04098 (``signoff sim benches/crossings/crossings.toml
+ota supply osc -j 3``). The worst of the eight is given, from the later run
+where there is one.
 
 .. list-table::
    :header-rows: 1
@@ -87,27 +90,24 @@ supply osc``). The worst of the eight is given.
      - every crossing
    * - OTA loop gain
      - at least 60 dB
-     - 57.3 dB (missed)
+     - 64.3 dB
      - fast_hot_low
    * - OTA phase margin
      - at least 50 degrees
-     - 52.3 degrees
-     - slow_passives_low_cold
+     - 61.9 degrees
+     - slow_passives_low_hot
    * - Bias start-up, 10 us and 1 ms ramps
      - at most 5 us
      - 0 us
      - every crossing
 
-The OTA missed its gain at ff, 1.62 V and 85 C with the passives low. Its
-loop gain was 59.3 dB with vint low and 57.4 dB with vint high, because its
-lvt load left saturation with 0.32 V across it. The OTA was resized after
-this run (``doc/failures.rst``, "OTA output stage out of saturation near the
-rails"). With the resized OTA (d9da6d2) the ota bench gives 64.3 dB
-at fast_hot_low and 65.8 to 68.2 dB at the other seven crossings, with at
-least 61.6 degrees of phase margin (``signoff sim
-benches/crossings/crossings.toml ota --corner C``, schematic). The thirteen
-corners of ``benches/blocks/crossings_ota.toml`` give 64.3 to 68.3 dB and at
-least 61.6 degrees.
+The former OTA missed its gain at ff, 1.62 V and 85 C with the passives low
+(57.3 dB on 81c9f3e), because its lvt load left saturation with 0.32 V across
+it. The resized OTA (``doc/failures.rst``, "OTA output stage out of
+saturation near the rails") gives 64.3 dB there and 65.8 to 68.1 dB at the
+other seven crossings. The thirteen corners of
+``benches/blocks/crossings_ota.toml`` give 64.3 to 68.3 dB and at least
+61.6 degrees.
 
 The bias start-up missed on e5f4ee4 at fast_passives_high_cold after the 1 ms
 ramp (7.14 us), because the bias current followed the supply by more than 5%
@@ -119,12 +119,12 @@ every crossing (``doc/failures.rst``), and both ramps give 0 us everywhere.
 Whole oscillator
 ----------------
 
-The supply bench and the osc bench ran at the eight crossings in the same
-run, on the extracted core. Every crossing meets the supply row and the
-0.20% design target, and the running period lies within the 1% design
-target of the period equation. The window margin is the shortest time from
-a transfer switch opening to the end of its ramp (design-review R11, at least
-5 ns).
+The supply bench and the osc bench ran at the eight crossings on 4e04098,
+with the resized OTA and the extracted core. Every crossing meets the supply
+row and the 0.20% design target. The running period lies within the 1%
+design target of the period equation at seven crossings and misses it at
+slow_hot. The window margin is the shortest time from a transfer switch
+opening to the end of its ramp (design-review R11, at least 5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -136,61 +136,70 @@ a transfer switch opening to the end of its ramp (design-review R11, at least
      - Against the equation
      - Window margin
    * - slow_hot
-     - 6.212 MHz
-     - -0.036%
-     - +0.045%
-     - -0.808%
-     - 37.6 ns
+     - 6.241 MHz
+     - -0.012%
+     - +0.041%
+     - -1.341% (missed)
+     - 37.2 ns
    * - fast_hot_low
-     - 9.928 MHz
-     - -0.100%
-     - +0.114%
-     - +0.805%
-     - 20.7 ns
+     - 9.979 MHz
+     - -0.008%
+     - +0.072%
+     - +0.109%
+     - 20.4 ns
    * - sf
-     - 8.018 MHz
-     - -0.091%
-     - +0.069%
-     - +0.283%
-     - 29.9 ns
+     - 8.045 MHz
+     - -0.033%
+     - +0.035%
+     - -0.045%
+     - 29.7 ns
    * - fs
-     - 7.967 MHz
-     - -0.041%
-     - +0.062%
-     - -0.235%
-     - 24.7 ns
+     - 8.003 MHz
+     - -0.026%
+     - +0.094%
+     - -0.673%
+     - 24.4 ns
    * - slow_passives_low_cold
-     - 10.810 MHz
-     - -0.107%
-     - +0.084%
-     - +0.360%
-     - 20.8 ns
+     - 10.844 MHz
+     - -0.001%
+     - +0.107%
+     - -0.173%
+     - 20.6 ns
    * - slow_passives_low_hot
-     - 10.305 MHz
-     - -0.056%
-     - +0.063%
-     - +0.215%
-     - 21.7 ns
+     - 10.353 MHz
+     - -0.038%
+     - +0.128%
+     - -0.427%
+     - 21.4 ns
    * - fast_passives_high_cold
-     - 6.289 MHz
-     - -0.048%
-     - +0.017%
-     - -0.325%
-     - 38.8 ns
+     - 6.309 MHz
+     - -0.018%
+     - +0.010%
+     - -0.600%
+     - 38.6 ns
    * - fast_passives_high_hot
-     - 5.990 MHz
-     - -0.111%
-     - +0.073%
-     - -0.323%
-     - 40.0 ns
+     - 6.020 MHz
+     - +0.002%
+     - +0.009%
+     - -0.748%
+     - 39.6 ns
 
 The frequency column is the supply bench's value at 1.8 V, which at each
 crossing runs at that crossing's process, temperature and passives. Its
 spread, 6.0 to 10.8 MHz, follows the passives' corners, as planned. The osc
 bench runs at the crossing's own supply, and its equation figure is the
 running period against 2 R Ct ln(1/(1 - 0.4)) with R and Ct from the bench's
-copies. fast_hot_low gives the same supply figures as fast_hot, because the
-supply bench sweeps its own supply.
+copies. fast_hot_low gives the same supply figures as the fast_hot corner,
+because the supply bench sweeps its own supply.
+
+The resized OTA has a systematic input offset of -1.0 to -2.3 mV (ota bench
+at the crossings), which raises the held sample and moves every crossing's
+period about 0.5% below the equation. With the former OTA (81c9f3e) the same
+benches gave supply shifts from -0.111% to +0.114% and equation figures from
+-0.808% (slow_hot) to +0.805% (fast_hot_low). The spread between the
+crossings is the track switch's turn-off term (``doc/supply_budget.rst``).
+The miss at slow_hot is a design target, not a locked row, and is listed in
+``signoff/pending``.
 
 On e5f4ee4, before the core was redrawn and the reset switch narrowed, the
 same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to

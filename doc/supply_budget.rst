@@ -551,12 +551,20 @@ Mismatch
 --------
 
 ``make mismatch JOBS=4`` (``signoff sim signoff/cedro.toml supply --corner
-tt --samples 30 -j 4 --out build/mismatch``) ran on 81c9f3e, with the narrow
-reset switch and the cascoded bias, on the extracted core. The 30 draws gave
-a supply shift from -0.152% (draw 16) to +0.057% (draw 30), inside the 0.20%
-design target, and frequencies from 7.980 to 8.031 MHz. The same run at the
-corner itself gave -0.061% and +0.040% at 8.000 MHz. It took 55 minutes and
-177 CPU minutes beside the crossings run.
+tt --samples 30 -j 4 --out build/mismatch``) ran on 4e04098, with the narrow
+reset switch, the cascoded bias and the resized OTA, on the extracted core.
+The 30 draws gave a supply shift from -0.032% to +0.060% (draw 8), and
+frequencies from 8.005 to 8.059 MHz. The corner itself gave +0.021% and
+-0.006% at 8.028 MHz. The run took 40 minutes and 153 CPU minutes beside the
+crossings run. The resized OTA's systematic offset changes with the supply
+and reverses the slope, so the frequency now falls slightly as vdd rises
+(``doc/failures.rst``).
+
+The same command on 81c9f3e, with the former OTA, the narrow reset switch and
+the cascoded bias, gave a supply shift from -0.152% (draw 16) to +0.057% (draw
+30), inside the 0.20% design target, and frequencies from 7.980 to 8.031 MHz.
+The same run at the corner itself gave -0.061% and +0.040% at 8.000 MHz. It
+took 55 minutes and 177 CPU minutes beside the crossings run.
 
 On 50d928b, with the w=10 reset switch, the same command gave -0.138%
 (draw 13) to +0.103%, and frequencies from 7.962 to 8.013 MHz.

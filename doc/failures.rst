@@ -971,3 +971,22 @@ bench gave +0.074% and -0.027% at fast_hot, better than the former OTA, but
 (``signoff sim signoff/cedro.toml supply --corner C --samples 0``,
 extracted core). Fix: w=16 l=2 at 0.3 pF, with the longer pair for the last
 0.7 dB.
+
+Resized OTA moved the period below its equation
+-----------------------------------------------
+
+The resized OTA's systematic input offset (-1.0 to -2.3 mV) raises the held
+sample, so the loop ends every ramp a little earlier. Every crossing's
+running period moved about 0.5% down against the period equation, and
+slow_hot now lies at -1.34%, beyond the 1% design target, where the former
+OTA gave -0.81% (``signoff sim benches/crossings/crossings.toml osc
+--corner slow_hot`` on 4e04098 and 81c9f3e, extracted core). The startup
+bench's own 2% bound is not reached. The spread between the corners comes
+from the track switch's turn-off term (-0.68% at slow_cold, +0.63% at
+fast_hot, ``doc/supply_budget.rst``), whose MIM cancellation is a fixed part
+of vdd while the channel charge follows the lvt threshold.
+
+Not fixed yet. Either the OTA's offset must go (gain devices at the mirror's
+density, which the entries above show costs gain or phase margin) or the
+cancellation must be re-centred in the layout, which needs the whole supply
+verification again. The miss is listed in ``signoff/pending``.

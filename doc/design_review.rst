@@ -250,6 +250,10 @@ a row says otherwise, and the runs that made them are named in the table.
        signoff/cedro.toml osc --corner C`` on 1c8d526, extracted core), and
        the startup bench gives 0 us at every corner, with and without the
        low plateaus (``signoff sim signoff/cedro.toml startup --corner C``).
+       The resized OTA then moved every corner about 0.5% down: the
+       clean-clone CI run of 8e265fe gives -0.33%, -1.14% and +0.47%, which
+       misses the 1% design target at slow_cold (listed in
+       ``signoff/pending``), and startup_settle 0 us at every corner.
      - osc and startup benches at every corner, the osc bench at the eight
        crossings (``make crossings``, ``doc/crossings.rst``), and the supply
        bench at the corners, the 8 and the 30 draws and the crossings.
@@ -283,7 +287,8 @@ a row says otherwise, and the runs that made them are named in the table.
        R11's window margin neither printed nor listed.
      - process
      - Every row of ``signoff/pending`` is restated from a run of this
-       circuit. ``make ramp_1ms`` runs the 1 ms ramp at tt, and its row
+       circuit. The clean-clone CI run of 8e265fe took 24.7 minutes and
+       147.3 CPU minutes on 8 cores, so ci_time leaves the list. ``make ramp_1ms`` runs the 1 ms ramp at tt, and its row
        stays in the pending list with its cost until it has been run. The
        osc bench prints window_margin_ns, held by row window_margin (R11).
      - ``signoff/pending`` against the last clean-clone CI run.

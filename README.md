@@ -48,61 +48,46 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the figures of the clean-clone CI run
-of 775d081, with the redrawn core and the model: model_period -0.01%, -0.14%
-and -0.02% at tt, slow_cold and fast_hot, 8.012 MHz at tt, supply shift within
--0.127% and +0.117% at the corners and -0.119% and +0.073% over the 8 draws.
-`cedro` ended SIGNOFF OPEN (startup_settle missed at fast_hot, 7.42 us) and
-`cedro_core` SIGNOFF PASS, with every planted fault caught. That run took 69
-minutes and 471 CPU minutes, far over the 30 minutes and 200 CPU minutes
-allowed (`signoff/pending`). The table below is still the one of beb0119 and
-has no model column yet.
+The table holds the figures of the clean-clone CI run of `make test` on
+8e265fe (`build/signoff/cedro/spec/table.md` and `values.csv`), with the
+narrow reset switch, the cascoded bias and the resized OTA. Every
+whole-oscillator bench simulates the drawn timing core from its extraction
+(capacitance only) and every other block from its schematic. The OTA, bias
+and noise benches are schematic, and model_period is the model against the
+transistor oscillator. `cedro` and `cedro_core` both ended SIGNOFF PASS, with
+every planted fault caught. The run took 24.7 minutes and 147.3 CPU minutes
+on 8 cores. The datasheet (`doc/datasheet.md`) still holds the older run of
+775d081.
 
-The whole-oscillator figures below simulate the drawn timing core from its
-extraction (capacitance only), with every other block from its schematic. They
-come from the clean-clone CI run of `make test` on commit beb0119
-(`build/signoff/cedro/spec/table.md` and the bench post logs). `cedro` ended
-SIGNOFF OPEN, with the rows marked pending listed in `signoff/pending`, and
-`cedro_core` ended SIGNOFF PASS. The schematic row is the supply bench on the
-schematic matched to the drawing (9.7 um units, the former cmp2), run before
-the units were trimmed for the extraction
-(`signoff sim signoff/cedro.toml supply --corner C`).
-
-| Row | Limit | tt | slow_cold | fast_hot | Status |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 7.992 MHz | 6.510 MHz | 9.914 MHz | met, extracted |
-| Supply current (current_typical) | at most 400 uA | 154.3 uA | 118.2 uA | 218.0 uA | met, extracted |
-| Period against 2 R Ct ln(1/(1-a)), running | stretch | +2.49% | +1.62% | +3.52% | printed, extracted |
-| Frequency change, 1.62 V and 1.98 V (supply_shift) | within 0.25% | -0.084%, +0.077% | -0.082%, +0.065% | -0.129%, +0.119% | met, extracted |
-| The same, 8 mismatch samples (supply_shift_mismatch) | within 0.25% | -0.126% to +0.092% | | | met, extracted |
-| The same, schematic matched to the drawing, 8 samples a corner | within 0.25% | -0.063% to +0.024% | -0.140% to +0.023% | -0.126% to +0.089% | met, schematic |
-| Frequency, 8 mismatch samples (freq_mismatch) | 7.6 to 8.4 MHz | 7.965 to 8.000 MHz | | | met, extracted |
-| Residual after 30 cycles of a 5 mV step (ief_residual) | at most 10% | 0.84% | 0.24% | 0.18% | met, extracted |
-| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 6.60 us | 0 us | 7.42 us | missed, extracted, pending |
-| Start-up after low plateaus (startup_plateau) | at most 5 us | 7.00 us | 0 us | | missed, extracted, pending |
-| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | met |
-| OTA DC gain in its loop (ota_gain) | at least 60 dB | 65.0 dB | 64.7 dB | 61.1 dB | met |
-| OTA phase margin (ota_phase_margin) | at least 50 deg | 62.0 deg | 65.6 deg | 56.3 deg | met |
-| Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | met |
-| Recovery, vint started at 0 and at vdd (recover_vint) | at most 5 us | 0.70 us, 1.11 us | | | met, extracted |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.73 us | | | met, extracted |
-| Release of hold after a toggle (release_step) | -20% to +1% | -0.48% | -0.56% | no figure | pending at fast_hot |
-| Model against transistors (model_period) | within 0.5% | | | | no model yet |
-| Timing core, extracted (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.003 MHz | | | met, SIGNOFF PASS |
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.028 MHz | 6.535 MHz | 9.979 MHz | extracted |
+| Timing core alone (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.028 MHz | | | extracted |
+| Supply current (current_typical) | at most 400 uA | 155.5 uA | | | extracted |
+| Frequency change at 1.62 V and 1.98 V (supply_shift) | within 0.25% | +0.021%, -0.006% | +0.025%, -0.021% | +0.072%, -0.008% | extracted |
+| The same, 8 mismatch draws (supply_shift_mismatch) | within 0.25% | -0.022% to +0.060% | | | extracted |
+| Frequency, 8 mismatch draws (freq_mismatch) | 7.6 to 8.4 MHz | 8.005 to 8.059 MHz | | | extracted |
+| Period against 2 R Ct ln(1/(1-a)), running (equation_running) | stretch, 1% design target | -0.33% | -1.14% | +0.47% | extracted |
+| Residual 30 cycles after a 5 mV step (ief_residual) | at most 10% | 0.34% | 0.58% | 0.04% | extracted |
+| Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | extracted |
+| Start-up after low plateaus (startup_plateau) | at most 5 us | 0 us | 0 us | | extracted |
+| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | schematic |
+| OTA DC gain in its loop (ota_gain) | at least 60 dB | 67.7 dB | 67.3 dB | 66.2 dB | schematic |
+| OTA phase margin (ota_phase_margin) | at least 50 deg | 71.8 deg | 73.8 deg | 68.2 deg | schematic |
+| Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | schematic |
+| Recovery, vint at 0 and at vdd (recover_vint) | at most 5 us | 0.86 us, 1.00 us | | | extracted |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.83 us | | | extracted |
+| Release of hold after a toggle (release_step) | -20% to +1% | -0.55% | -0.62% | -0.49% | extracted |
+| Transfer window margin (window_margin) | at least 5 ns | 29.4 ns | 35.7 ns | 23.4 ns | extracted |
+| Model against transistors (model_period) | within 0.5% | -0.32% | -0.32% | -0.35% | model |
+| Jitter growth exponent (model_jitter_growth) | stretch, 0.4 to 0.6 | 0.31 | 0.31 | 0.29 | model |
 
-The recovery rows run at tt only. The start-up rows miss because every settled
-period must also lie within 2% of the period equation, and the extracted core
-of beb0119 runs 2.5% to 3.5% above it at tt and fast_hot, although its clock
-settles within 1 us (`doc/failures.rst`).
-
-The core was redrawn since (2e5a193) to cut the coupling of each timing node
-onto its held sample, and the CI run has not been repeated on it. Single runs
-of the redrawn core (extracted) give 8.012 MHz and +1.32% against the
-equation at tt, a supply shift of -0.082% and +0.067% at tt, release_step of
--0.55%, -0.63% and -0.51% at tt, slow_cold and fast_hot, and startup_settle
-still 7.42 us at fast_hot, whose settled periods lie 2.33% above the
-equation. `cedro_core` passes on it with 8.012 MHz. The commands are in
-`doc/failures.rst`.
+The recovery rows run at tt only. Outside CI, `make mismatch` gave -0.032%
+to +0.060% over 30 draws at tt, and `make crossings` met every row at the
+eight crossings, with supply shifts from -0.038% to +0.128%
+(`doc/supply_budget.rst`, `doc/crossings.rst`). The running period misses
+its 1% design target against the equation at slow_cold and at the crossing
+slow_hot (-1.34%), which `signoff/pending` lists with its cause.
 
 The waveform plot `doc/osc_tt.png` is the one that `make sim` drew on
 d3abbf5 (extracted timing core, every other block from its schematic). It
@@ -117,7 +102,7 @@ gave 7.999 MHz and +0.02% against the period equation.
 ```
 make sim         # the layout, then the oscillator at tt and its waveform plot build/osc_tt.png
 make test        # unit tests, the model's testbenches, then signoff run on each configuration in signoff/, then signoff/pending
-make crossings   # block benches and the supply bench at the corner crossings, outside CI
+make crossings   # block benches, the supply bench and the osc bench at the corner crossings, outside CI
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
 make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI
 make model_test  # the real-number model's testbenches in Icarus Verilog and Verilator
@@ -377,10 +362,9 @@ faulted copy (7.816 MHz, period error -0.21%), and its supply sweep widens to
   therefore takes between 87 and 470 CPU minutes, and about 280 if the clock
   runs from about 0.9 V (0.5 ms) on. Only the last 0.2 ms are written out.
 - CI time. `make test` prints the wall and CPU time of each sign-off run.
-  The clean-clone run of 505aaf9 took 17.3 minutes on 8 cores and 120 CPU
-  minutes in all. With the extracted core, the clean-clone run of beb0119
-  took 26.1 minutes on 8 cores (26.0 for `cedro` and 5.8 for `cedro_core`,
-  side by side) and 164 CPU minutes in all.
+  The clean-clone run of 8e265fe took 24.7 minutes on 8 cores (24.0 for
+  `cedro` and 5.7 for `cedro_core`, side by side) and 147.3 CPU minutes in
+  the sign-off runs, with one unrelated simulation running beside it.
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by

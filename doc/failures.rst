@@ -989,4 +989,16 @@ of vdd while the channel charge follows the lvt threshold.
 Not fixed yet. Either the OTA's offset must go (gain devices at the mirror's
 density, which the entries above show costs gain or phase margin) or the
 cancellation must be re-centred in the layout, which needs the whole supply
-verification again. The miss is listed in ``signoff/pending``.
+verification again. The clean-clone CI run of 8e265fe gives -0.33%, -1.14%
+and +0.47% at tt, slow_cold and fast_hot, so slow_cold misses the target
+too.
+
+One trial of the second way, on a copy of 8e265fe with the tran cancellation
+capacitor cut from 1.41 to 1.37 um in ``circuits/cedro_sampler.sp`` and
+``layout/cedro_core.tcl``, gave +0.04%, -0.76% and +0.82% at tt, slow_cold
+and fast_hot, and 8.000 MHz at tt (``signoff sim signoff/cedro.toml osc
+--corner C``, extracted core). Every corner moved up by 0.37 to 0.38%, so
+slow_hot would lie near -0.97%. A width near 1.36 um centres the corners and
+crossings at about 0.9% on either side. The trial is not in the circuit,
+because the supply bench, its 30 draws and the crossings have not been run
+on it. The miss is listed in ``signoff/pending``.

@@ -364,7 +364,7 @@ faulted copy (7.816 MHz, period error -0.21%), and its supply sweep widens to
 - CI time. `make test` prints the wall and CPU time of each sign-off run.
   The clean-clone run of 8e265fe took 24.7 minutes on 8 cores (24.0 for
   `cedro` and 5.7 for `cedro_core`, side by side) and 147.3 CPU minutes in
-  the sign-off runs, with one unrelated simulation running beside it.
+  the sign-off runs, with the run of `make ramp_1ms` on one core beside it.
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by

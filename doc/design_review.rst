@@ -105,8 +105,10 @@ a row says otherwise, and the runs that made them are named in the table.
        transferred capacitor's reset switch opening), over the 24 running
        half periods. It was 29.6 ns at tt, 35.9 ns at slow_cold and
        23.6 ns at fast_hot on d3abbf5 (``signoff sim signoff/cedro.toml osc
-       --corner C --out build/osc_C``, extracted core). The crossings are
-       not run.
+       --corner C --out build/osc_C``, extracted core). The clean-clone CI
+       run of 8e265fe gives 29.4, 35.7 and 23.4 ns, and the osc bench at the
+       eight crossings at least 20.4 ns (fast_hot_low, ``signoff sim
+       benches/crossings/crossings.toml ota supply osc`` on 4e04098).
    * - R12
      - The held shift was too small at fast_hot.
      - minor

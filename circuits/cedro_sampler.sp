@@ -32,11 +32,13 @@ xntb capb trb topb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd
 * MIM capacitors rather than dummy switches return the channel charge, because their charge
 * scales exactly with vdd while a dummy's falls short by its threshold. The net 1.7 fF is below
 * the smallest MIM, so the one on tran is offset by one on a delayed copy of it.
-* The tran capacitor is 1.41 um rather than the 1.33 um that the schematic needs. It also returns
-* the charge of the drawn switch's drain-source capacitance (1.48 fF in the extraction, which the
-* kit model lacks), through which capa's reset pulls the held sample down by 0.4 vdd times it.
-xcpa topa tran sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xcpb topb trbn sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+* The tran capacitor is larger than the 1.33 um that the schematic needs. It also returns the
+* charge of the drawn switch's drain-source capacitance (1.48 fF in the extraction, which the kit
+* model lacks), through which capa's reset pulls the held sample down by 0.4 vdd times it. At
+* 1.36 um rather than 1.41 um it leaves part of that charge, which centres the period on its
+* equation across the corners against the OTA's systematic offset.
+xcpa topa tran sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xcpb topb trbn sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 xcna topa trad sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcnb topb trbd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 

@@ -18,7 +18,7 @@ set inverter_pw 0.84
 # segments a side, as in circuits/cedro_ramp.sp and circuits/cedro_sampler.sp.
 set timing_w 8.93
 set sampling_w 9.8
-set cancel_w {1.41 1}
+set cancel_w {1.36 1}
 set resistor_l 30.7
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]

@@ -47,10 +47,10 @@ Every bench of the configuration ran at all eight crossings with the extracted
 timing core, on the circuit of main at 81c9f3e, with the narrow reset switch
 of design-review R21 and the cascoded bias (``make crossings JOBS=3``, which
 runs ``signoff sim benches/crossings/crossings.toml logic cmp window ota bias
-supply osc``). The OTA was resized after that run, and the benches that it
-moves ran again on 4e04098 (``signoff sim benches/crossings/crossings.toml
-ota supply osc -j 3``). The worst of the eight is given, from the later run
-where there is one.
+supply osc``). The OTA was resized after that run, and its bench ran again
+on 4e04098 (``signoff sim benches/crossings/crossings.toml ota supply osc -j
+3``). The supply and osc benches ran last on 08cffe4 (below). The worst of
+the eight is given, from the latest run of each bench.
 
 .. list-table::
    :header-rows: 1
@@ -119,12 +119,13 @@ every crossing (``doc/failures.rst``), and both ramps give 0 us everywhere.
 Whole oscillator
 ----------------
 
-The supply bench and the osc bench ran at the eight crossings on 4e04098,
-with the resized OTA and the extracted core. Every crossing meets the supply
-row and the 0.20% design target. The running period lies within the 1%
-design target of the period equation at seven crossings and misses it at
-slow_hot. The window margin is the shortest time from a transfer switch
-opening to the end of its ramp (design-review R11, at least 5 ns).
+The supply bench and the osc bench ran at the eight crossings on 08cffe4,
+with the resized OTA, the 1.36 um tran cancellation capacitor and the
+extracted core (``signoff sim benches/crossings/crossings.toml supply osc -j
+2``). Every crossing meets the supply row and the 0.20% design target, and
+the running period lies within the 1% design target of the period equation.
+The window margin is the shortest time from a transfer switch opening to the
+end of its ramp (design-review R11, at least 5 ns).
 
 .. list-table::
    :header-rows: 1
@@ -136,53 +137,53 @@ opening to the end of its ramp (design-review R11, at least 5 ns).
      - Against the equation
      - Window margin
    * - slow_hot
-     - 6.241 MHz
-     - -0.012%
-     - +0.041%
-     - -1.341% (missed)
-     - 37.2 ns
+     - 6.213 MHz
+     - +0.034%
+     - -0.015%
+     - -0.866%
+     - 37.5 ns
    * - fast_hot_low
-     - 9.979 MHz
+     - 9.939 MHz
+     - +0.062%
      - -0.008%
-     - +0.072%
-     - +0.109%
-     - 20.4 ns
-   * - sf
-     - 8.045 MHz
-     - -0.033%
-     - +0.035%
-     - -0.045%
-     - 29.7 ns
-   * - fs
-     - 8.003 MHz
-     - -0.026%
-     - +0.094%
-     - -0.673%
-     - 24.4 ns
-   * - slow_passives_low_cold
-     - 10.844 MHz
-     - -0.001%
-     - +0.107%
-     - -0.173%
+     - +0.548%
      - 20.6 ns
-   * - slow_passives_low_hot
-     - 10.353 MHz
-     - -0.038%
-     - +0.128%
-     - -0.427%
-     - 21.4 ns
-   * - fast_passives_high_cold
-     - 6.309 MHz
-     - -0.018%
-     - +0.010%
-     - -0.600%
-     - 38.6 ns
-   * - fast_passives_high_hot
-     - 6.020 MHz
+   * - sf
+     - 8.010 MHz
+     - -0.035%
+     - +0.038%
+     - +0.416%
+     - 30.0 ns
+   * - fs
+     - 7.969 MHz
+     - +0.103%
+     - -0.015%
+     - -0.218%
+     - 24.7 ns
+   * - slow_passives_low_cold
+     - 10.800 MHz
+     - +0.110%
      - +0.002%
-     - +0.009%
-     - -0.748%
-     - 39.6 ns
+     - +0.270%
+     - 20.8 ns
+   * - slow_passives_low_hot
+     - 10.310 MHz
+     - +0.126%
+     - -0.037%
+     - +0.003%
+     - 21.6 ns
+   * - fast_passives_high_cold
+     - 6.281 MHz
+     - +0.010%
+     - -0.018%
+     - -0.123%
+     - 39.0 ns
+   * - fast_passives_high_hot
+     - 5.994 MHz
+     - +0.007%
+     - -0.001%
+     - -0.273%
+     - 40.0 ns
 
 The frequency column is the supply bench's value at 1.8 V, which at each
 crossing runs at that crossing's process, temperature and passives. Its
@@ -193,13 +194,13 @@ copies. fast_hot_low gives the same supply figures as the fast_hot corner,
 because the supply bench sweeps its own supply.
 
 The resized OTA has a systematic input offset of -1.0 to -2.3 mV (ota bench
-at the crossings), which raises the held sample and moves every crossing's
-period about 0.5% below the equation. With the former OTA (81c9f3e) the same
-benches gave supply shifts from -0.111% to +0.114% and equation figures from
--0.808% (slow_hot) to +0.805% (fast_hot_low). The spread between the
-crossings is the track switch's turn-off term (``doc/supply_budget.rst``).
-The miss at slow_hot is a design target, not a locked row, and is listed in
-``signoff/pending``.
+at the crossings), which raises the held sample and moved every crossing's
+period about 0.5% below the equation: on 4e04098 slow_hot lay at -1.34%.
+The 1.36 um tran capacitor moves every crossing up by about 0.47%. With the
+former OTA and capacitor (81c9f3e) the same benches gave supply shifts from
+-0.111% to +0.114% and equation figures from -0.808% to +0.805%. The spread
+between the crossings is the track switch's turn-off term
+(``doc/supply_budget.rst``).
 
 On e5f4ee4, before the core was redrawn and the reset switch narrowed, the
 same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to

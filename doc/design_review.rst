@@ -252,10 +252,11 @@ a row says otherwise, and the runs that made them are named in the table.
        signoff/cedro.toml osc --corner C`` on 1c8d526, extracted core), and
        the startup bench gives 0 us at every corner, with and without the
        low plateaus (``signoff sim signoff/cedro.toml startup --corner C``).
-       The resized OTA then moved every corner about 0.5% down: the
-       clean-clone CI run of 8e265fe gives -0.33%, -1.14% and +0.47%, which
-       misses the 1% design target at slow_cold (listed in
-       ``signoff/pending``), and startup_settle 0 us at every corner.
+       The resized OTA then moved every corner about 0.5% down (-0.33%,
+       -1.14% and +0.47% in the clean-clone CI run of 8e265fe), and a tran
+       cancellation capacitor of 1.36 um moved them back up: the clean-clone
+       CI run of 08cffe4 gives +0.13%, -0.67% and +0.91%, and
+       startup_settle 0 us at every corner.
      - osc and startup benches at every corner, the osc bench at the eight
        crossings (``make crossings``, ``doc/crossings.rst``), and the supply
        bench at the corners, the 8 and the 30 draws and the crossings.

@@ -986,10 +986,10 @@ from the track switch's turn-off term (-0.68% at slow_cold, +0.63% at
 fast_hot, ``doc/supply_budget.rst``), whose MIM cancellation is a fixed part
 of vdd while the channel charge follows the lvt threshold.
 
-Not fixed yet. Either the OTA's offset must go (gain devices at the mirror's
-density, which the entries above show costs gain or phase margin) or the
-cancellation must be re-centred in the layout, which needs the whole supply
-verification again. The clean-clone CI run of 8e265fe gives -0.33%, -1.14%
+Either the OTA's offset must go (gain devices at the mirror's density, which
+the entries above show costs gain or phase margin) or the cancellation must
+be re-centred in the layout, which needs the whole supply verification
+again. The clean-clone CI run of 8e265fe gives -0.33%, -1.14%
 and +0.47% at tt, slow_cold and fast_hot, so slow_cold misses the target
 too.
 
@@ -998,7 +998,10 @@ capacitor cut from 1.41 to 1.37 um in ``circuits/cedro_sampler.sp`` and
 ``layout/cedro_core.tcl``, gave +0.04%, -0.76% and +0.82% at tt, slow_cold
 and fast_hot, and 8.000 MHz at tt (``signoff sim signoff/cedro.toml osc
 --corner C``, extracted core). Every corner moved up by 0.37 to 0.38%, so
-slow_hot would lie near -0.97%. A width near 1.36 um centres the corners and
-crossings at about 0.9% on either side. The trial is not in the circuit,
-because the supply bench, its 30 draws and the crossings have not been run
-on it. The miss is listed in ``signoff/pending``.
+slow_hot would lie near -0.97%.
+
+Fix: the tran capacitor is 1.36 um (08cffe4). It leaves part of the track
+switch's channel charge on the held sample, which moves every corner up by
+about 0.46%. The clean-clone CI run of 08cffe4 gives +0.13%, -0.67% and
++0.91% at tt, slow_cold and fast_hot, and the crossings -0.87% to +0.55%. The
+supply figures are in ``doc/supply_budget.rst`` and ``doc/crossings.rst``.

@@ -49,45 +49,44 @@ sky130A PDK. There is no behavioural or ideal element in `circuits/`.
 ## Results
 
 The table holds the figures of the clean-clone CI run of `make test` on
-8e265fe (`build/signoff/cedro/spec/table.md` and `values.csv`), with the
-narrow reset switch, the cascoded bias and the resized OTA. Every
-whole-oscillator bench simulates the drawn timing core from its extraction
-(capacitance only) and every other block from its schematic. The OTA, bias
-and noise benches are schematic, and model_period is the model against the
-transistor oscillator. `cedro` and `cedro_core` both ended SIGNOFF PASS, with
-every planted fault caught. The run took 24.7 minutes and 147.3 CPU minutes
-on 8 cores. The datasheet (`doc/datasheet.md`) still holds the older run of
-775d081.
+08cffe4 (`build/signoff/cedro/spec/table.md` and `values.csv`), with the
+narrow reset switch, the cascoded bias, the resized OTA and the re-centred
+track switch cancellation. Every whole-oscillator bench simulates the drawn
+timing core from its extraction (capacitance only) and every other block
+from its schematic. The OTA, bias and noise benches are schematic, and
+model_period is the model against the transistor oscillator. `cedro` and
+`cedro_core` both ended SIGNOFF PASS, with every planted fault caught. The
+datasheet (`doc/datasheet.md`) still holds the older run of 775d081.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 8.028 MHz | 6.535 MHz | 9.979 MHz | extracted |
-| Timing core alone (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 8.028 MHz | | | extracted |
-| Supply current (current_typical) | at most 400 uA | 155.5 uA | | | extracted |
-| Frequency change at 1.62 V and 1.98 V (supply_shift) | within 0.25% | +0.021%, -0.006% | +0.025%, -0.021% | +0.072%, -0.008% | extracted |
-| The same, 8 mismatch draws (supply_shift_mismatch) | within 0.25% | -0.022% to +0.060% | | | extracted |
-| Frequency, 8 mismatch draws (freq_mismatch) | 7.6 to 8.4 MHz | 8.005 to 8.059 MHz | | | extracted |
-| Period against 2 R Ct ln(1/(1-a)), running (equation_running) | stretch, 1% design target | -0.33% | -1.14% | +0.47% | extracted |
-| Residual 30 cycles after a 5 mV step (ief_residual) | at most 10% | 0.34% | 0.58% | 0.04% | extracted |
+| Frequency (freq_typical, freq_corners) | 7.6 to 8.4 MHz at tt, 5.6 to 11.6 MHz | 7.994 MHz | 6.506 MHz | 9.938 MHz | extracted |
+| Timing core alone (freq_extracted, cedro_core) | 7.6 to 8.4 MHz | 7.994 MHz |  |  | extracted |
+| Supply current (current_typical) | at most 400 uA | 155.4 uA |  |  | extracted |
+| Frequency change at 1.62 V and 1.98 V (supply_shift) | within 0.25% | +0.018%, -0.007% | +0.023%, -0.022% | +0.062%, -0.008% | extracted |
+| The same, 8 mismatch draws (supply_shift_mismatch) | within 0.25% | -0.026% to +0.053% |  |  | extracted |
+| Frequency, 8 mismatch draws (freq_mismatch) | 7.6 to 8.4 MHz | 7.988 to 8.013 MHz |  |  | extracted |
+| Period against 2 R Ct ln(1/(1-a)), running (equation_running) | stretch, 1% design target | +0.13% | -0.67% | +0.91% | extracted |
+| Residual 30 cycles after a 5 mV step (ief_residual) | at most 10% | 0.42% | 0.41% | 0.08% | extracted |
 | Start-up from a 10 us ramp (startup_settle) | at most 5 us | 0 us | 0 us | 0 us | extracted |
-| Start-up after low plateaus (startup_plateau) | at most 5 us | 0 us | 0 us | | extracted |
-| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz | | | schematic |
+| Start-up after low plateaus (startup_plateau) | at most 5 us | 0 us | 0 us |  | extracted |
+| Phase noise at 1 MHz, estimate from .noise (phase_noise) | at most -106 dBc/Hz | -119.6 dBc/Hz |  |  | schematic |
 | OTA DC gain in its loop (ota_gain) | at least 60 dB | 67.7 dB | 67.3 dB | 66.2 dB | schematic |
 | OTA phase margin (ota_phase_margin) | at least 50 deg | 71.8 deg | 73.8 deg | 68.2 deg | schematic |
 | Bias start-up, 10 us and 1 ms ramps (bias_startup) | at most 5 us | 0 us | 0 us | 0 us | schematic |
-| Recovery, vint at 0 and at vdd (recover_vint) | at most 5 us | 0.86 us, 1.00 us | | | extracted |
-| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.83 us | | | extracted |
-| Release of hold after a toggle (release_step) | -20% to +1% | -0.55% | -0.62% | -0.49% | extracted |
-| Transfer window margin (window_margin) | at least 5 ns | 29.4 ns | 35.7 ns | 23.4 ns | extracted |
-| Model against transistors (model_period) | within 0.5% | -0.32% | -0.32% | -0.35% | model |
+| Recovery, vint at 0 and at vdd (recover_vint) | at most 5 us | 0.86 us, 1.01 us |  |  | extracted |
+| Recovery from capa at vdd with cmp1 high (recover_dead) | at most 5 us | 0.83 us |  |  | extracted |
+| Release of hold after a toggle (release_step) | -20% to +1% | -0.52% | -0.61% | -0.46% | extracted |
+| Transfer window margin (window_margin) | at least 5 ns | 29.7 ns | 36.1 ns | 23.6 ns | extracted |
+| Model against transistors (model_period) | within 0.5% | -0.31% | -0.32% | -0.35% | model |
 | Jitter growth exponent (model_jitter_growth) | stretch, 0.4 to 0.6 | 0.31 | 0.31 | 0.29 | model |
 
-The recovery rows run at tt only. Outside CI, `make mismatch` gave -0.032%
-to +0.060% over 30 draws at tt, and `make crossings` met every row at the
-eight crossings, with supply shifts from -0.038% to +0.128%
-(`doc/supply_budget.rst`, `doc/crossings.rst`). The running period misses
-its 1% design target against the equation at slow_cold and at the crossing
-slow_hot (-1.34%), which `signoff/pending` lists with its cause.
+The recovery rows run at tt only. Outside CI, `make mismatch` gave
+MISMATCH_RANGE over 30 draws at tt on 08cffe4. At the eight crossings every
+row was met (block benches on 81c9f3e and the OTA on 4e04098, neither moved
+by the later change), with supply shifts from -0.037% to +0.126% and the
+running period from -0.87% to +0.55% against the period equation (supply
+and osc benches on 08cffe4, `doc/supply_budget.rst`, `doc/crossings.rst`).
 
 The waveform plot `doc/osc_tt.png` is the one that `make sim` drew on
 d3abbf5 (extracted timing core, every other block from its schematic). It
@@ -365,6 +364,9 @@ faulted copy (7.816 MHz, period error -0.21%), and its supply sweep widens to
   The clean-clone run of 8e265fe took 24.7 minutes on 8 cores (24.0 for
   `cedro` and 5.7 for `cedro_core`, side by side) and 147.3 CPU minutes in
   the sign-off runs, with the run of `make ramp_1ms` on one core beside it.
+  The run of 08cffe4, which differs from it by one capacitor, took 43.4
+  minutes and 165.9 CPU minutes, because `make mismatch` and `make
+  crossings` ran beside it on the same 8 cores.
 - The phase noise figure is an estimate from `.noise` of cmp1 (at its trip
   point, held there by a 1 GOhm feedback path in the bench), the timing node
   with its resistor and the threshold node. Each voltage noise is divided by

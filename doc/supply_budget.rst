@@ -550,10 +550,16 @@ at fast_hot and over-cancelled at slow_cold.
 Mismatch
 --------
 
-``make mismatch JOBS=4`` (``signoff sim signoff/cedro.toml supply --corner
-tt --samples 30 -j 4 --out build/mismatch``) ran on 4e04098, with the narrow
-reset switch, the cascoded bias and the resized OTA, on the extracted core.
-The 30 draws gave a supply shift from -0.032% to +0.060% (draw 8), and
+``make mismatch JOBS=3`` (``signoff sim signoff/cedro.toml supply --corner
+tt --samples 30 -j 3 --out build/mismatch``) ran on 08cffe4, with the narrow
+reset switch, the cascoded bias, the resized OTA and the 1.36 um tran
+cancellation capacitor, on the extracted core. The 30 draws gave a supply
+shift from -0.032% (draw 16) to +0.055% (draw 28), and
+frequencies from 7.969 to 8.013 MHz. The corner itself gave
++0.018% and -0.007% at 7.994 MHz. The run took 54 minutes
+and 131 CPU minutes beside a clean-clone CI run and the crossings run.
+
+The same command on 4e04098, before the capacitor change, gave a supply shift from -0.032% to +0.060% (draw 8), and
 frequencies from 8.005 to 8.059 MHz. The corner itself gave +0.021% and
 -0.006% at 8.028 MHz. The run took 40 minutes and 153 CPU minutes beside the
 crossings run. The resized OTA's systematic offset changes with the supply

@@ -82,7 +82,7 @@ datasheet (`doc/datasheet.md`) still holds the older run of 775d081.
 | Jitter growth exponent (model_jitter_growth) | stretch, 0.4 to 0.6 | 0.31 | 0.31 | 0.29 | model |
 
 The recovery rows run at tt only. Outside CI, `make mismatch` gave
-MISMATCH_RANGE over 30 draws at tt on 08cffe4. At the eight crossings every
+-0.032% to +0.055% over 30 draws at tt on 08cffe4. At the eight crossings every
 row was met (block benches on 81c9f3e and the OTA on 4e04098, neither moved
 by the later change), with supply shifts from -0.037% to +0.126% and the
 running period from -0.87% to +0.55% against the period equation (supply

@@ -85,8 +85,8 @@ def simulate(folder, name, params, outputs, extra=""):
 
 def dividers(folder, supply):
     simulate(folder, "dividers", {"supply": supply}, ["dividers.data"])
-    row = read_numbers(folder, "dividers.data", 5)[-1]
-    return dict(zip(["vref_ratio", "th_vdd", "th_int", "th_tst"], row[1:]))
+    row = read_numbers(folder, "dividers.data", 6)[-1]
+    return dict(zip(["vref_ratio", "th_vdd", "th_int", "th_tst", "vref_tap"], row[1:]))
 
 
 # OTA
@@ -177,6 +177,300 @@ def noise(folder, supply, frequency):
     return {"noise_white": float(cmp_total), "ramp_noise": float(ramp_total),
             "noise_corner": corner * white / sampled_white, "cmp_corner": corner,
             "cmp_density": math.sqrt(white)}
+
+
+# SOURCES
+
+EDGE = 150e-12
+
+
+def steps(initial, changes, edge=EDGE):
+    """PWL points of a level that starts at initial and moves to each (time, level) in turn."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in sorted(changes):
+        points += [(time - edge / 2, level), (time + edge / 2, new)]
+        level = new
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def source(name, node, initial, changes):
+    return f"v{name} {node} 0 pwl({steps(initial, changes)})"
+
+
+# PHASE LOGIC
+
+LOGIC_FIRST = 60e-9
+LOGIC_HALF = 70e-9
+LOGIC_TRIPS = 12
+LOGIC_SETTLED = 6
+CMP_HIGH = 3e-9
+WINDOW_RISE = 30e-9
+WINDOW_FALL = 3e-9
+PHASES = ["rsta", "rstb", "sela", "selb", "tra", "trb", "xa", "xb"]
+LOGIC_SIGNALS = ["v(cmp)", "v(window)"] + [f"v({phase})" for phase in PHASES] + [
+    "v(chop)", "v(xcore.capa)", "v(xcore.capb)"]
+
+
+def input_events(trips):
+    """cmp rises at each trip and falls as the multiplexer moves on; window rises when the new
+    ramp passes vlow and falls after the next trip."""
+    cmp, window = [], []
+    for index, trip in enumerate(trips):
+        cmp += [(trip, 1), (trip + CMP_HIGH, 0)]
+        window.append((trip + WINDOW_RISE, 1))
+        if index > 0:
+            window.append((trip + WINDOW_FALL, 0))
+    return cmp, window
+
+
+def logic(folder, supply):
+    """Skew and track delays of the phase logic, the phase edges that each trip sets off, and a
+    first R Ct of the ramps it drives."""
+    trips = LOGIC_FIRST + LOGIC_HALF * np.arange(LOGIC_TRIPS)
+    stop = trips[-1] + LOGIC_HALF
+    cmp_events, window_events = input_events(trips)
+    # The sources feed inverters, so they carry the inverted levels.
+    extra = "\n".join([
+        source("cmp_in", "cmp_in", supply, [(t, supply * (1 - level)) for t, level in cmp_events]),
+        source("window_in", "window_in", supply, [(t, supply * (1 - level)) for t, level in window_events])])
+    simulate(folder, "logic", {"supply": supply, "stop": stop}, ["logic.data"], extra=extra)
+    data = read_wrdata(Path(folder) / "logic.data", LOGIC_SIGNALS, stop=stop)
+    return logic_measure(data, supply, stop)
+
+
+def edges_of(data, name, supply):
+    time = data["time"]
+    rising = crossings(time, data[name], 0.5 * supply, "rise")
+    falling = crossings(time, data[name], 0.5 * supply, "fall")
+    return sorted([(t, 1) for t in rising] + [(t, 0) for t in falling])
+
+
+def logic_measure(data, supply, stop):
+    half = 0.5 * supply
+    time = data["time"]
+    trips = crossings(time, data["v(cmp)"], half, "rise")
+    if len(trips) != LOGIC_TRIPS:
+        raise MeasurementError(f"the logic bench's cmp rose {len(trips)} times, not {LOGIC_TRIPS}")
+    edges = {phase: edges_of(data, f"v({phase})", supply) for phase in PHASES}
+
+    def first_after(phase, direction, start, within=10e-9):
+        found = [t for t, d in edges[phase] if d == direction and start < t < start + within]
+        return found[0] if found else None
+
+    sides, track, skew = [], {"a": [], "b": []}, {"a": [], "b": []}
+    for trip in trips:
+        ends = [side for side in ("a", "b") if first_after(f"tr{side}", 0, trip) is not None]
+        if len(ends) != 1:
+            raise MeasurementError(f"no single track switch opens after the trip at {trip:.4g} s")
+        side = ends[0]
+        other = "b" if side == "a" else "a"
+        sample = first_after(f"tr{side}", 0, trip)
+        start = first_after(f"rst{other}", 0, trip)
+        if start is None:
+            raise MeasurementError(f"rst{other} does not fall after the trip at {trip:.4g} s")
+        sides.append(side)
+        if len(sides) > LOGIC_SETTLED:
+            track[side].append(sample - trip)
+            skew[side].append(start - sample)
+    if any(a == b for a, b in zip(sides, sides[1:])):
+        raise MeasurementError(f"the trips do not end the two ramps in turn: {''.join(sides)}")
+
+    # The edges of one settled pair of trips, each as a delay after the trip before it.
+    first = LOGIC_SETTLED if sides[LOGIC_SETTLED] == "a" else LOGIC_SETTLED + 1
+    pair = trips[first:first + 3]
+    if len(pair) < 3:
+        raise MeasurementError("too few settled trips in the logic bench")
+    pattern = []
+    for phase in PHASES:
+        for t, direction in edges[phase]:
+            for index in (0, 1):
+                if pair[index] <= t < pair[index + 1]:
+                    pattern.append((phase, direction, index, t - pair[index]))
+    initial = {phase: int(value_at(data, f"v({phase})", pair[0] - 0.2e-9) > half) for phase in PHASES}
+
+    chop = {}
+    for side in ("a", "b"):
+        opens = following(crossings(time, data[f"v(x{side})"], half, "rise"), pair[0])
+        closes = following(crossings(time, data[f"v(x{side})"], half, "fall"), opens)
+        chop[side] = int(value_at(data, "v(chop)", 0.5 * (opens + closes)) > half)
+    if chop["a"] == chop["b"]:
+        raise MeasurementError("the chop state is the same in both transfers")
+
+    # A first R Ct of each ramp, only to place the driven core's edges
+    ramp = {}
+    for side in ("a", "b"):
+        start = preceding(crossings(time, data[f"v(rst{side})"], half, "fall"), trips[-1])
+        part = (time > start) & (time < start + LOGIC_HALF)
+        tau, origin = ramp_fit(time[part], data[f"v(xcore.cap{side})"][part], supply, 0.1 * supply, 0.3 * supply)
+        ramp[side] = {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau))}
+
+    return {"t_track": float(np.mean(track["a"] + track["b"])),
+            "t_skew": float(np.mean(skew["a"] + skew["b"])),
+            "skew_a": float(np.mean(skew["a"])), "skew_b": float(np.mean(skew["b"])),
+            "pattern": pattern, "initial": initial, "chop": chop, "ramp": ramp}
+
+
+# DRIVEN CORE
+
+DRIVEN_FIRST = 40e-9
+DRIVEN_TRIPS = 10
+DRIVEN_SKIP = 3
+LEVEL_STEP = 0.012
+
+
+def driven_trips(phases, supply, target, cmp_delay, cmp_offset):
+    """Trip times for sample levels target - LEVEL_STEP and target + LEVEL_STEP, and the level of
+    vth at which cmp1 trips one delay before each trip."""
+    pattern = phases["pattern"]
+
+    def delay(phase, direction, index):
+        return [d for p, dn, i, d in pattern if p == phase and dn == direction and i == index][0]
+
+    ramp_start = 0.5 * (delay("rsta", 0, 1) + delay("rstb", 0, 0))
+    sample = 0.5 * (delay("tra", 0, 0) + delay("trb", 0, 1))
+    tau = 0.5 * (phases["ramp"]["a"]["tau"] + phases["ramp"]["b"]["tau"])
+    v0 = 0.5 * (phases["ramp"]["a"]["v0"] + phases["ramp"]["b"]["v0"])
+    trips, thresholds, levels = [], [], []
+    time = DRIVEN_FIRST
+    for level in (target - LEVEL_STEP, target + LEVEL_STEP):
+        ramp = tau * math.log((supply - v0) / (supply - level))
+        half = ramp + ramp_start - sample
+        crossing = half - ramp_start - cmp_delay
+        thresholds.append(supply - (supply - v0) * math.exp(-crossing / tau) - cmp_offset)
+        levels.append(level)
+        for _ in range(DRIVEN_TRIPS):
+            trips.append(time)
+            time += half
+    return np.array(trips), thresholds, levels
+
+
+def core_driven(folder, supply, phases, vsum, cmp_delay, cmp_offset):
+    trips, thresholds, levels = driven_trips(phases, supply, vsum, cmp_delay, cmp_offset)
+    stop = trips[-1] + 5e-9
+    changes = {phase: [] for phase in PHASES}
+    for number, trip in enumerate(trips):
+        for phase, direction, index, delay in phases["pattern"]:
+            if index == number % 2:
+                changes[phase].append((trip + delay, direction))
+    lines = []
+    for phase in PHASES:
+        # each phase passes an inverter
+        initial = supply * (1 - phases["initial"][phase])
+        lines.append(source(f"{phase}_in", f"{phase}_in", initial,
+                            [(t, supply * (1 - d)) for t, d in changes[phase]]))
+    switch = trips[DRIVEN_TRIPS] + 5e-9
+    lines.append(f"vth vth 0 pwl(0 {thresholds[0]:.6g} {switch:.6g} {thresholds[0]:.6g} "
+                 f"{switch + 1e-9:.6g} {thresholds[1]:.6g})")
+    simulate(folder, "core_driven", {"supply": supply, "vsum": vsum, "stop": stop}, ["core_driven.data"],
+             extra="\n".join(lines))
+    data = read_wrdata(Path(folder) / "core_driven.data", DRIVEN_SIGNALS, stop=stop)
+    return driven_measure(data, supply, trips, vsum)
+
+
+DRIVEN_SIGNALS = ["v(xcore.capa)", "v(xcore.capb)", "v(xcore.xsampler_topa)", "v(xcore.xsampler_topb)",
+                  "v(rsta)", "v(rstb)", "v(tra)", "v(trb)", "v(xa)", "v(xb)", "v(charge)"]
+METER = 1e-12
+
+
+def driven_half(data, side, sample, supply):
+    """One ramp of capacitor side, ending at its sampling instant, and its held sample."""
+    half = 0.5 * supply
+    time = data["time"]
+    capacitor = data[f"v(xcore.cap{side})"]
+    start = preceding(crossings(time, data[f"v(rst{side})"], half, "fall"), sample)
+    ramp = (time >= start) & (time <= sample - 1e-9)
+    tau, origin = ramp_fit(time[ramp], capacitor[ramp], supply, 0.15 * supply, 0.45 * supply)
+    before = sample - 1e-9
+    level = value_at(data, f"v(xcore.cap{side})", before)
+    lag = (level - value_at(data, f"v(xcore.xsampler_top{side})", before)) / ((supply - level) / tau)
+    opens = following(crossings(time, data[f"v(x{side})"], half, "rise"), sample)
+    held = value_at(data, f"v(xcore.xsampler_top{side})", opens - 0.2e-9)
+    return {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau)), "lag": lag, "held": held,
+            "injection": held - value_at(data, f"v(xcore.cap{side})", sample - lag)}
+
+
+def driven_measure(data, supply, trips, vsum):
+    """Ramp, sampler and charge of each capacitor, at the two sample levels."""
+    half = 0.5 * supply
+    time = data["time"]
+    result = {}
+    for side in ("a", "b"):
+        rows = []
+        for sample in crossings(time, data[f"v(tr{side})"], half, "fall"):
+            number = np.searchsorted(trips, sample) - 1
+            if number < 0 or number + 1 >= len(trips) or number % DRIVEN_TRIPS < DRIVEN_SKIP:
+                continue
+            row = driven_half(data, side, sample, supply)
+            # The charge from the sampler into sum, which the source takes, over the half period
+            # of this capacitor's transfer
+            row["charge"] = -METER * (value_at(data, "v(charge)", trips[number + 1])
+                                      - value_at(data, "v(charge)", trips[number]))
+            rows.append(row)
+        if len(rows) < 4:
+            raise MeasurementError(f"{len(rows)} settled transfers of capacitor {side} in the driven core")
+        held = np.array([row["held"] for row in rows])
+        if np.ptp(held) < LEVEL_STEP:
+            raise MeasurementError(f"the held values of capacitor {side} span only {1e3 * np.ptp(held):.2f} mV")
+        charge = np.array([row["charge"] for row in rows])
+        capacitance, intercept = np.polyfit(held, charge, 1)
+        if not 50e-15 < capacitance < 500e-15:
+            raise MeasurementError(f"Cs of capacitor {side} comes out at {1e15 * capacitance:.4g} fF")
+
+        def at_target(name):
+            slope, offset = np.polyfit(held, [row[name] for row in rows], 1)
+            return float(slope * vsum + offset)
+
+        result[side] = {"tau": float(np.mean([row["tau"] for row in rows])),
+                        "v0": float(np.mean([row["v0"] for row in rows])),
+                        "lag": at_target("lag"), "injection": at_target("injection"),
+                        "cs": float(capacitance),
+                        "q_switch": float((intercept + capacitance * vsum) / capacitance),
+                        "transfers": len(rows)}
+    return result
+
+
+# INTEGRATOR
+
+INTEGRATOR_RELEASE = 0.3e-6
+CALIBRATION = 0.6e-6
+CALIBRATION_CHARGE = 2e-15
+CHOP_EDGES = (0.8e-6, 1.0e-6, 1.2e-6, 1.4e-6)
+INTEGRATOR_STOP = 1.6e-6
+BEFORE = 2e-9
+AFTER = 150e-9
+DRIFT = 100e-9
+
+
+def integrator(folder, supply):
+    """Ci, and the charge onto sum and out of vref at each chop edge, rising and falling."""
+    chop = [(t, supply * (index % 2 == 0)) for index, t in enumerate(CHOP_EDGES)]
+    extra = "\n".join([
+        source("chop_in", "chop_in", 0.0, chop),
+        f"ical 0 sum pwl(0 0 {CALIBRATION:.6g} 0 {CALIBRATION + 0.1e-9:.6g} {CALIBRATION_CHARGE / 1e-9:.6g} "
+        f"{CALIBRATION + 1.0e-9:.6g} {CALIBRATION_CHARGE / 1e-9:.6g} {CALIBRATION + 1.1e-9:.6g} 0)"])
+    simulate(folder, "integrator", {"supply": supply, "release": INTEGRATOR_RELEASE, "stop": INTEGRATOR_STOP},
+             ["integrator.data"], extra=extra)
+    data = read_wrdata(Path(folder) / "integrator.data", ["v(sum)", "v(vint)", "v(charge)", "v(chop)"],
+                       stop=INTEGRATOR_STOP)
+    data["difference"] = data["v(sum)"] - data["v(vint)"]
+
+    def step(name, time):
+        # step across the edge, less the drift of the time before it
+        early, start, end = (value_at(data, name, t) for t in (time - BEFORE - DRIFT, time - BEFORE, time + AFTER))
+        return end - start - (start - early) * (AFTER + BEFORE) / DRIFT
+
+    calibration = step("difference", CALIBRATION)
+    if not calibration > 0:
+        raise MeasurementError("the calibration charge does not move sum less vint")
+    per_volt = CALIBRATION_CHARGE / calibration
+    rising = [t for index, t in enumerate(CHOP_EDGES) if index % 2 == 0]
+    falling = [t for index, t in enumerate(CHOP_EDGES) if index % 2 == 1]
+    return {"ci": per_volt,
+            "q_rise": float(np.mean([step("difference", t) for t in rising])) * per_volt,
+            "q_fall": float(np.mean([step("difference", t) for t in falling])) * per_volt,
+            "q_vref_rise": float(np.mean([step("v(charge)", t) for t in rising])) * METER,
+            "q_vref_fall": float(np.mean([step("v(charge)", t) for t in falling])) * METER}
 
 
 # TIMING CORE
@@ -297,7 +591,27 @@ def core_measure(folder, supply, levels, stop, gain=None):
         result[side] = entry
     if result["a"]["chop"] == result["b"]["chop"]:
         raise MeasurementError("the chop state is the same in both transfers")
+
+    # The period at each level against vint's change over one period, for the period at which
+    # vint stands still
+    levels_seen = []
+    for number in range(len(levels)):
+        own = [h for h in halves if h["side"] == "a" and int((h["sample"] - RELEASE) // LEVEL) == number]
+        if len(own) < 3:
+            raise MeasurementError(f"{len(own)} transfers of capacitor a at level {number + 1}")
+        samples = np.array([h["sample"] for h in own])
+        charge = np.array([h["vint"] - h["sum"] for h in own])
+        levels_seen.append((float(np.mean(np.diff(samples))), float(np.mean(np.diff(charge)))))
+    result["levels"] = levels_seen
     return result
+
+
+def core_period(levels):
+    """The core deck's period extrapolated to where vint stands still."""
+    (first, step_first), (second, step_second) = levels
+    if step_first == step_second:
+        raise MeasurementError("vint moves by the same step at both core levels")
+    return first - step_first * (second - first) / (step_second - step_first)
 
 
 # TRANSISTOR OSCILLATOR
@@ -325,47 +639,67 @@ def oscillator(folder, supply):
 # PARAMETERS
 
 WORKERS = 4
-LEVELS_TWO = (-0.050, -0.035)
-LEVEL_ONE = (-0.042,)
+CHECK_LEVELS = (-0.050, -0.035)
 
 
 def blocks(folder, corner_supply):
-    """Every block simulation of the model bench, the model's parameters from them, and the
-    transistor oscillator. The long runs go side by side, each one ngspice process on one
-    thread in its own folder."""
+    """Every block simulation of the model bench, the transistor oscillator at each supply and
+    the loop-opened core deck that cross-checks them. The long runs go side by side, each one
+    ngspice process on one thread in its own folder."""
     folder = Path(folder)
     divider = {supply: dividers(folder / f"dividers_{supply}", supply) for supply in SUPPLIES}
     amplifier = {supply: ota(folder / f"ota_{supply}", supply) for supply in SUPPLIES}
-    levels = {supply: LEVELS_TWO if supply == corner_supply else LEVEL_ONE for supply in SUPPLIES}
+
+    def timing(supply, comparator):
+        phases = logic(folder / f"logic_{supply}", supply)
+        found = comparator.result()
+        delay = float(np.interp(math.log(9e6), np.log(SLOPES), found["cmp_delay"]))
+        core_result = core_driven(folder / f"core_driven_{supply}", supply, phases,
+                                  divider[supply]["vref_ratio"] * supply, delay, found["cmp_offset"])
+        return phases, core_result
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        transistor = pool.submit(oscillator, folder / "oscillator", corner_supply)
-        stops = {supply: pool.submit(core, folder / f"core_{supply}", supply, divider[supply], levels[supply])
-                 for supply in SUPPLIES}
         comparator = pool.submit(cmp, folder / "cmp", corner_supply)
-        transistor, comparator = transistor.result(), comparator.result()
-        stops = {supply: job.result() for supply, job in stops.items()}
+        timings = {supply: pool.submit(timing, supply, comparator) for supply in SUPPLIES}
+        transistor = {supply: pool.submit(oscillator, folder / f"oscillator_{supply}", supply) for supply in SUPPLIES}
+        check = pool.submit(core, folder / "core_check", corner_supply, divider[corner_supply], CHECK_LEVELS)
+        charges = {supply: pool.submit(integrator, folder / f"integrator_{supply}", supply) for supply in SUPPLIES}
+        comparator = comparator.result()
+        timings = {supply: job.result() for supply, job in timings.items()}
+        transistor = {supply: job.result() for supply, job in transistor.items()}
+        charges = {supply: job.result() for supply, job in charges.items()}
+        stop = check.result()
+    check = core_measure(folder / "core_check", corner_supply, CHECK_LEVELS, stop)
+    phases = {supply: timings[supply][0] for supply in SUPPLIES}
+    cores = {supply: timings[supply][1] for supply in SUPPLIES}
+    return divider, amplifier, comparator, phases, cores, charges, transistor, check
 
-    cores = {corner_supply: core_measure(folder / f"core_{corner_supply}", corner_supply, LEVELS_TWO,
-                                         stops[corner_supply])}
-    gain = {side: cores[corner_supply][side]["gain"] for side in ("a", "b")}
-    for supply in SUPPLIES:
-        if supply != corner_supply:
-            cores[supply] = core_measure(folder / f"core_{supply}", supply, LEVEL_ONE, stops[supply], gain)
-    return divider, amplifier, comparator, cores, transistor
+
+def half_estimate(divider, core_result):
+    tau = 0.5 * (core_result["a"]["tau"] + core_result["b"]["tau"])
+    return tau * math.log(1 / (1 - divider["vref_ratio"]))
 
 
-def chopped(amplifier, core_result, supply):
-    """Chopped offset and the charge onto sum, from the held values at which vint stands still."""
-    gain = amplifier["ota_gain"]
-    side_sum = {}
+def targets(amplifier, phases, charges, divider, core_result, supply):
+    """The chopped offset, the shift of vref and the charge onto sum in each transfer.
+
+    The OTA's offset in the chop state of each transfer splits into a chopped part and a common
+    part, which moves sum's balance as a shift of vref does. The chopper's charge into vref's tap
+    adds a shift of its own, at the rate of two edges a period.
+    """
+    offset = {side: amplifier[f"offset_{phases['chop'][side]}"] for side in ("a", "b")}
+    common = 0.5 * (offset["a"] + offset["b"])
+    frequency = 1 / (2 * half_estimate(divider, core_result))
+    pumped = (charges["q_vref_rise"] + charges["q_vref_fall"]) * frequency * divider["vref_tap"]
+    charge = {}
     for side in ("a", "b"):
-        entry = core_result[side]
-        side_sum[side] = entry["vref"] - (entry["vint"] - amplifier["vint_mid"]) / gain - entry["equilibrium"]
-    # v_sum = vref + s ota_offset - (vint - vint_mid)/gain, held = v_sum - q_sum, s = +1 in A
-    return 0.5 * (side_sum["b"] - side_sum["a"]), 0.5 * (side_sum["a"] + side_sum["b"])
+        edge = charges["q_rise"] if phases["chop"][side] == 1 else charges["q_fall"]
+        charge[side] = core_result[side]["q_switch"] + edge / core_result[side]["cs"]
+    return {"ota_offset": offset["a"] - common, "vref_shift": common - pumped,
+            "q_sum_a": charge["a"], "q_sum_b": charge["b"], "pumped": pumped}
 
 
-def parameters(divider, amplifier, comparator, cores, noise_result, corner_supply):
+def parameters(divider, amplifier, comparator, phases, cores, charges, noise_result, corner_supply):
     table = {"supply": list(SUPPLIES)}
     for name in ("vref_ratio", "th_vdd", "th_int", "th_tst"):
         table[name] = [float(divider[s][name]) for s in SUPPLIES]
@@ -373,15 +707,16 @@ def parameters(divider, amplifier, comparator, cores, noise_result, corner_suppl
         table[f"tau_{side}"] = [cores[s][side]["tau"] for s in SUPPLIES]
         table[f"v0_{side}"] = [cores[s][side]["v0"] for s in SUPPLIES]
         table[f"v_inj_{side}"] = [cores[s][side]["injection"] for s in SUPPLIES]
-    for name, key in (("t_lag", "lag"), ("t_skew", "skew"), ("t_track", "track")):
-        table[name] = [0.5 * (cores[s]["a"][key] + cores[s]["b"][key]) for s in SUPPLIES]
-    table["cs_ci"] = [0.5 * (cores[s]["a"]["gain"] + cores[s]["b"]["gain"]) for s in SUPPLIES]
+    table["t_lag"] = [0.5 * (cores[s]["a"]["lag"] + cores[s]["b"]["lag"]) for s in SUPPLIES]
+    table["t_skew"] = [phases[s]["t_skew"] for s in SUPPLIES]
+    table["t_track"] = [phases[s]["t_track"] for s in SUPPLIES]
+    table["cs_ci"] = [0.5 * (cores[s]["a"]["cs"] + cores[s]["b"]["cs"]) / charges[s]["ci"] for s in SUPPLIES]
     table["ota_gain"] = [float(amplifier[s]["ota_gain"]) for s in SUPPLIES]
     table["vint_mid"] = [float(amplifier[s]["vint_mid"]) for s in SUPPLIES]
     table["vint_hold"] = [float(amplifier[s]["vint_hold"]) for s in SUPPLIES]
-    split = [chopped(amplifier[s], cores[s], s) for s in SUPPLIES]
-    table["ota_offset"] = [offset for offset, _ in split]
-    table["q_sum"] = [charge for _, charge in split]
+    split = [targets(amplifier[s], phases[s], charges[s], divider[s], cores[s], s) for s in SUPPLIES]
+    for name in ("ota_offset", "vref_shift", "q_sum_a", "q_sum_b"):
+        table[name] = [entry[name] for entry in split]
     table["cmp_offset"] = comparator["cmp_offset"]
     table["cmp_slope"] = comparator["cmp_slope"]
     table["cmp_delay"] = comparator["cmp_delay"]
@@ -444,6 +779,49 @@ def jitter(record):
     return SPANS, sigmas, slope, slope_large, phase_noise
 
 
+# CROSS-CHECK
+
+def check_parameters(table, check, amplifier, supply):
+    """The parameters of the corner's supply replaced, group by group, by the loop-opened core
+    deck's, each group as its own table."""
+    index = SUPPLIES.index(supply)
+
+    def replaced(changes):
+        new = {name: list(value) if isinstance(value, list) else value for name, value in table.items()}
+        for name, value in changes.items():
+            if isinstance(new[name], list) and len(new[name]) == len(SUPPLIES):
+                new[name][index] = value
+            else:
+                new[name] = value
+        return new
+
+    gain = amplifier["ota_gain"]
+    side_sum = {side: check[side]["vref"] - (check[side]["vint"] - amplifier["vint_mid"]) / gain
+                - check[side]["equilibrium"] for side in ("a", "b")}
+    vref = table["vref_ratio"][index] * supply
+    common = 0.5 * (side_sum["a"] + side_sum["b"])
+    return {
+        "ramp": replaced({f"{name}_{side}": check[side][name] for name in ("tau", "v0") for side in ("a", "b")}),
+        "sampler": replaced({"t_lag": 0.5 * (check["a"]["lag"] + check["b"]["lag"]),
+                             "v_inj_a": check["a"]["injection"], "v_inj_b": check["b"]["injection"]}),
+        "skew": replaced({"t_skew": 0.5 * (check["a"]["skew"] + check["b"]["skew"])}),
+        # held = vref + vref_shift + s ota_offset - q_sum_side - (vint - vint_mid)/gain at balance
+        "target": replaced({"ota_offset": 0.5 * (side_sum["b"] - side_sum["a"]),
+                            "vref_shift": 0.5 * (check["a"]["vref"] + check["b"]["vref"]) - vref,
+                            "q_sum_a": common, "q_sum_b": common}),
+    }
+
+
+def terms(folder, table, check, amplifier, supply, period):
+    """How far the model's period moves when each group of parameters comes from the core deck."""
+    settled = {"vdd": supply, "halves": SETTLE_HALVES + PERIOD_HALVES, "hold": 0, "vtst": 0}
+    moved = {}
+    for name, changed in check_parameters(table, check, amplifier, supply).items():
+        record = model.run_model("icarus", Path(folder) / name, quiet(changed), settled)
+        moved[name] = 100 * (model.settled_period(record, SETTLE_HALVES) - period) / period
+    return moved
+
+
 # MAIN
 
 def write_table(path, header, rows):
@@ -458,11 +836,10 @@ def main():
     if supply not in SUPPLIES:
         raise MeasurementError(f"the corner's supply {supply} V is not one of {SUPPLIES}")
 
-    divider, amplifier, comparator, cores, transistor = blocks(folder, supply)
-    entry = cores[supply]
-    estimate = 1.0 / (math.log(1 / (1 - divider[supply]["vref_ratio"])) * (entry["a"]["tau"] + entry["b"]["tau"]))
+    divider, amplifier, comparator, phases, cores, charges, transistor, check = blocks(folder, supply)
+    estimate = 1.0 / (2 * half_estimate(divider[supply], cores[supply]))
     noise_result = noise(folder / "noise", supply, estimate)
-    table = parameters(divider, amplifier, comparator, cores, noise_result, supply)
+    table = parameters(divider, amplifier, comparator, phases, cores, charges, noise_result, supply)
     table["noise_lowest"] = estimate / (2 * JITTER_PERIODS)
     table["seed"] = SEED
     model.write_run(folder / "cedro.par", table, {})
@@ -471,26 +848,50 @@ def main():
     spans, sigmas, slope, slope_large, phase_noise = jitter(record)
     write_table(folder / "sweep.csv", ["vdd", "period"], sweep)
     write_table(folder / "jitter.csv", ["periods", "sigma"], zip(spans, sigmas))
+    write_table(folder / "transistor.csv", ["vdd", "period"],
+                [(level, transistor[level]["period"]) for level in SUPPLIES])
 
-    error = 100 * (periods["icarus"] - transistor["period"]) / transistor["period"]
-    middle = dict(sweep)[1.8]
+    reference = transistor[supply]["period"]
+    error = 100 * (periods["icarus"] - reference) / reference
+    model_period = dict(sweep)
+    model_shift = {level: 100 * (model_period[1.8] / model_period[level] - 1) for level in (1.62, 1.98)}
+    transistor_shift = {level: 100 * (transistor[1.8]["period"] / transistor[level]["period"] - 1)
+                        for level in (1.62, 1.98)}
+    moved = terms(folder / "terms", table, check, amplifier[supply], supply, periods["icarus"])
+    split = targets(amplifier[supply], phases[supply], charges[supply], divider[supply], cores[supply], supply)
+    entry = cores[supply]
     figures = {
         "period_error_pct": error,
         "jitter_slope": slope,
         "jitter_slope_large_n": slope_large,
         "model_freq_mhz": 1e-6 / periods["icarus"],
-        "transistor_freq_mhz": 1e-6 / transistor["period"],
-        "transistor_drift_pct": 100 * transistor["drift"],
+        "transistor_freq_mhz": 1e-6 / reference,
+        "transistor_drift_pct": 100 * max(abs(transistor[level]["drift"]) for level in SUPPLIES),
+        "core_check_pct": 100 * (core_period(check["levels"]) - reference) / reference,
         "simulator_difference_ps": 1e12 * difference,
-        "sweep_shift_low_pct": 100 * (middle / dict(sweep)[1.62] - 1),
-        "sweep_shift_high_pct": 100 * (middle / dict(sweep)[1.98] - 1),
+        "sweep_shift_low_pct": model_shift[1.62],
+        "sweep_shift_high_pct": model_shift[1.98],
+        "transistor_shift_low_pct": transistor_shift[1.62],
+        "transistor_shift_high_pct": transistor_shift[1.98],
+        "supply_error_low_pct": model_shift[1.62] - transistor_shift[1.62],
+        "supply_error_high_pct": model_shift[1.98] - transistor_shift[1.98],
+        "term_ramp_pct": moved["ramp"],
+        "term_sampler_pct": moved["sampler"],
+        "term_skew_pct": moved["skew"],
+        "term_target_pct": moved["target"],
         "pn_1mhz_dbc": phase_noise,
         "ota_gain_db": 20 * math.log10(amplifier[supply]["ota_gain"]),
+        "ota_offset_mv": 1e3 * split["ota_offset"],
+        "vref_shift_mv": 1e3 * split["vref_shift"],
+        "vref_pumped_mv": 1e3 * split["pumped"],
+        "q_sum_a_mv": 1e3 * split["q_sum_a"],
+        "q_sum_b_mv": 1e3 * split["q_sum_b"],
+        "cs_ff": 1e15 * 0.5 * (entry["a"]["cs"] + entry["b"]["cs"]),
+        "ci_ff": 1e15 * charges[supply]["ci"],
+        "t_skew_ps": 1e12 * phases[supply]["t_skew"],
         "cmp_delay_ns": 1e9 * float(np.interp(math.log(9e6), np.log(SLOPES), comparator["cmp_delay"])),
         "cmp_noise_uv": 1e6 * noise_result["noise_white"],
         "ramp_noise_uv": 1e6 * noise_result["ramp_noise"],
-        "held_minus_vref_mv": 1e3 * (0.5 * (entry["a"]["equilibrium"] + entry["b"]["equilibrium"])
-                                     - 0.5 * (entry["a"]["vref"] + entry["b"]["vref"])),
         "injection_mv": 1e3 * 0.5 * (entry["a"]["injection"] + entry["b"]["injection"]),
         "ramp_start_mv": 1e3 * 0.5 * (entry["a"]["v0"] + entry["b"]["v0"]),
     }

@@ -16,18 +16,21 @@ test: pytest model_test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The real-number model's testbenches, cedro_tb in Icarus and Verilator and the reset test in Icarus
+# The real-number model's testbenches, cedro_tb in Icarus and Verilator on both cases and the reset test in Icarus
 MODEL := build/model
 MODEL_SOURCES := model/cedro.sv
 MODEL_CASE := +run=tests/cases/model_tt.par
+MODEL_SIDES := +run=tests/cases/model_tt_sides.par
 VERILATOR_FLAGS := --binary --timing -Wno-ZERODLY -j 2
 model_test:
 	@mkdir -p $(MODEL)
 	iverilog -g2012 -o $(MODEL)/cedro_tb.vvp $(MODEL_SOURCES) model/cedro_tb.sv
 	vvp -n $(MODEL)/cedro_tb.vvp $(MODEL_CASE)
+	vvp -n $(MODEL)/cedro_tb.vvp $(MODEL_SIDES)
 	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL)/cedro_tb --top-module cedro_tb $(MODEL_SOURCES) model/cedro_tb.sv > $(MODEL)/verilator.log 2>&1 \
 	  || { tail -n 20 $(MODEL)/verilator.log; exit 1; }
 	$(MODEL)/cedro_tb/Vcedro_tb $(MODEL_CASE)
+	$(MODEL)/cedro_tb/Vcedro_tb $(MODEL_SIDES)
 	iverilog -g2012 -o $(MODEL)/cedro_reset_tb.vvp $(MODEL_SOURCES) model/cedro_reset_tb.sv
 	vvp -n $(MODEL)/cedro_reset_tb.vvp $(MODEL_CASE)
 

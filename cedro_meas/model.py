@@ -176,16 +176,33 @@ def at_supply(parameters, name, vdd):
 
 
 def loop_period(parameters, vdd, vint):
-    """Settled period with the loop running: each sample sits at vref, moved by the chopped
-    OTA offset, the charge on sum and the OTA's finite gain at vint."""
+    """Settled period with the loop running: each sample sits near its own side's target, and
+    the two samples' errors cancel to first order."""
+    return sum(side_half(parameters, vdd, side, side_target(parameters, vdd, side, vint)) for side in ("a", "b"))
+
+
+def side_target(parameters, vdd, side, vint):
+    """Held sample at which a transfer of side a or b leaves vint where it was: vref with its
+    shift, moved by the chopped OTA offset, that side's charge on sum and the OTA's finite gain."""
     def value(name):
         return at_supply(parameters, name, vdd)
 
-    period = 0.0
-    for side, sign in (("a", 1.0), ("b", -1.0)):
-        target = (value("vref_ratio") * vdd + sign * value("ota_offset") - value("q_sum")
-                  - (vint - value("vint_mid")) / value("ota_gain"))
-        level = target - value(f"v_inj_{side}")
-        ramp = value(f"tau_{side}") * math.log((vdd - value(f"v0_{side}")) / (vdd - level))
-        period += ramp + value("t_lag") + value("t_skew")
-    return period
+    sign = 1.0 if side == "a" else -1.0
+    return (value("vref_ratio") * vdd + value("vref_shift") + sign * value("ota_offset") - value(f"q_sum_{side}")
+            - (vint - value("vint_mid")) / value("ota_gain"))
+
+
+def transfer_gain(parameters, vdd):
+    """vint's step per volt of held sample above its target."""
+    ratio = at_supply(parameters, "cs_ci", vdd)
+    return ratio / (1 + (1 + ratio) / at_supply(parameters, "ota_gain", vdd))
+
+
+def side_half(parameters, vdd, side, sample):
+    """Half period of side a or b that ends in the given held sample."""
+    def value(name):
+        return at_supply(parameters, name, vdd)
+
+    level = sample - value(f"v_inj_{side}")
+    ramp = value(f"tau_{side}") * math.log((vdd - value(f"v0_{side}")) / (vdd - level))
+    return ramp + value("t_lag") + value("t_skew")

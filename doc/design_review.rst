@@ -282,8 +282,14 @@ a row says otherwise, and the runs that made them are named in the table.
      - No model test checked each half period on its own, so a swapped chop
        sign passed.
      - minor
-     - Open, with the model's next revision.
-     - Listed in ``signoff/pending`` (model_review).
+     - The charge on sum is split into q_sum_a and q_sum_b, and vref_shift
+       is added. ``cedro_tb`` and ``tests/test_model.py`` check every
+       transfer and every half period against its own side's target, also
+       on ``tests/cases/model_tt_sides.par`` with charges 6 mV apart. The
+       swapped chop sign moves the period by under 1 ppm and now fails on
+       its first transfer.
+     - ``make model_test``, and ``tests/test_model.py`` on the fault
+       ``tests/faults/model_chop_sign.patch``.
    * - R26
      - The pending list was partly untrue: ci_time from an old run, the
        1 ms whole-oscillator ramp said to be listed and not listed, and

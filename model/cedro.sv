@@ -20,12 +20,13 @@ module cedro_model (
   localparam int SUPPLY = 0, VREF_RATIO = 1, TH_VDD = 2, TH_INT = 3, TH_TST = 4;
   localparam int TAU_A = 5, TAU_B = 6, V0_A = 7, V0_B = 8, CMP_SLOPE = 9, CMP_DELAY = 10;
   localparam int CMP_OFFSET = 11, T_TRACK = 12, T_LAG = 13, T_SKEW = 14, V_INJ_A = 15, V_INJ_B = 16;
-  localparam int CS_CI = 17, OTA_GAIN = 18, OTA_OFFSET = 19, VINT_MID = 20, Q_SUM = 21, VINT_HOLD = 22;
-  localparam int RAMP_NOISE = 23, NOISE_WHITE = 24, NOISE_CORNER = 25, NOISE_LOWEST = 26;
-  localparam int SEED = 27, VINT_START = 28;
-  localparam int RUN_VDD = 29, RUN_HALVES = 30, RUN_HOLD = 31, RUN_VTST = 32;
-  localparam int RUN_STEP_TIME = 33, RUN_STEP_SIZE = 34, RUN_RELEASE_TIME = 35;
-  localparam int NAMES = 36;
+  localparam int CS_CI = 17, OTA_GAIN = 18, OTA_OFFSET = 19, VINT_MID = 20, Q_SUM_A = 21, Q_SUM_B = 22;
+  localparam int VREF_SHIFT = 23, VINT_HOLD = 24;
+  localparam int RAMP_NOISE = 25, NOISE_WHITE = 26, NOISE_CORNER = 27, NOISE_LOWEST = 28;
+  localparam int SEED = 29, VINT_START = 30;
+  localparam int RUN_VDD = 31, RUN_HALVES = 32, RUN_HOLD = 33, RUN_VTST = 34;
+  localparam int RUN_STEP_TIME = 35, RUN_STEP_SIZE = 36, RUN_RELEASE_TIME = 37;
+  localparam int NAMES = 38;
   localparam int POINTS = 16;                  // longest delay table
   localparam int ONE = 0, THREE = 1, EITHER = 2, TABLE = 3, CONTROL = 4;   // value counts of a name
 
@@ -76,7 +77,9 @@ module cedro_model (
     define(OTA_GAIN, "ota_gain", EITHER);
     define(OTA_OFFSET, "ota_offset", EITHER);
     define(VINT_MID, "vint_mid", EITHER);
-    define(Q_SUM, "q_sum", EITHER);
+    define(Q_SUM_A, "q_sum_a", EITHER);
+    define(Q_SUM_B, "q_sum_b", EITHER);
+    define(VREF_SHIFT, "vref_shift", EITHER);
     define(VINT_HOLD, "vint_hold", EITHER);
     define(RAMP_NOISE, "ramp_noise", ONE);
     define(NOISE_WHITE, "noise_white", ONE);
@@ -295,11 +298,11 @@ module cedro_model (
   endfunction
 
   // TRANSFER
-  function automatic void transfer(real sample, real sign);
+  function automatic void transfer(real sample, real sign, real charge);
     real ratio = at(CS_CI);
     real gain = at(OTA_GAIN);
-    real v_sum = at(VREF_RATIO) * supply + sign * at(OTA_OFFSET) - (vint - at(VINT_MID)) / gain;
-    vint = vint - ratio * (sample - v_sum + at(Q_SUM)) / (1.0 + (1.0 + ratio) / gain);
+    real v_sum = at(VREF_RATIO) * supply + at(VREF_SHIFT) + sign * at(OTA_OFFSET) - (vint - at(VINT_MID)) / gain;
+    vint = vint - ratio * (sample - v_sum + charge) / (1.0 + (1.0 + ratio) / gain);
     if (vint < 0.0) vint = 0.0;
     if (vint > supply) vint = supply;
   endfunction
@@ -356,7 +359,7 @@ module cedro_model (
       half_period = next_half;
       vth = threshold;
       v_held = held_value;
-      if (!held) transfer(held_value, sign);
+      if (!held) transfer(held_value, sign, at(side_b ? Q_SUM_B : Q_SUM_A));
       clk = ~clk;
       state_b = ~state_b;
       halves = halves + 1;

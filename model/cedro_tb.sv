@@ -6,6 +6,9 @@ module cedro_tb;
   localparam real VDD = 1.8;
   localparam real STEP = 5.0e-3;               // vtst step (V)
   localparam real TOLERANCE = 1.0e-4;          // period against its equation, relative
+  localparam real EXACT = 1.0e-12;             // half period against its own side's target, relative
+  localparam real VINT_TOLERANCE = 1.0e-12;    // vint after a transfer (V)
+  localparam real CANCEL = 1.0e-9;             // settled sample errors of A and B, relative
 
   real  vdd = 0.0;
   real  vtst = 0.0;
@@ -56,17 +59,32 @@ module cedro_tb;
     return point("cmp_delay", last);
   endfunction
 
-  // With the loop settled each sample equals vref, moved by the chopped offset, the charge on sum
-  // and the OTA's finite gain. The comparator delay drops out.
+  // The sample at which a transfer of side b leaves vint where it was
+  function automatic real target(int b, real integrator);
+    return parameter_at("vref_ratio") * VDD + parameter_at("vref_shift") + (b != 0 ? -1.0 : 1.0) * parameter_at("ota_offset")
+         - side("q_sum", b) - (integrator - parameter_at("vint_mid")) / parameter_at("ota_gain");
+  endfunction
+
+  function automatic real transfer_gain();
+    real ratio = parameter_at("cs_ci");
+    return ratio / (1.0 + (1.0 + ratio) / parameter_at("ota_gain"));
+  endfunction
+
+  function automatic real transferred(int b, real sample, real integrator);
+    real after = integrator - transfer_gain() * (sample - target(b, integrator));
+    if (after < 0.0) return 0.0;
+    if (after > VDD) return VDD;
+    return after;
+  endfunction
+
+  function automatic real side_half(int b, real level);
+    return ramp_time(b, level - side("v_inj", b)) + parameter_at("t_lag") + parameter_at("t_skew");
+  endfunction
+
+  // With the loop settled the two samples sit off their targets by opposite amounts, so the sum
+  // of the halves nearly equals that of the targets. The comparator delay drops out.
   function automatic real running_period(real integrator);
-    real period = 0.0;
-    real target;
-    for (int b = 0; b < 2; b++) begin
-      target = parameter_at("vref_ratio") * VDD + (b != 0 ? -1.0 : 1.0) * parameter_at("ota_offset")
-             - parameter_at("q_sum") - (integrator - parameter_at("vint_mid")) / parameter_at("ota_gain");
-      period += ramp_time(b, target - side("v_inj", b)) + parameter_at("t_lag") + parameter_at("t_skew");
-    end
-    return period;
+    return side_half(0, target(0, integrator)) + side_half(1, target(1, integrator));
   endfunction
 
   function automatic real held_threshold();
@@ -92,9 +110,14 @@ module cedro_tb;
   // PHASE SEQUENCE
   int  toggles = 0;
   int  recorded = 0;                           // half periods checked and stored
+  int  transfers [2] = '{0, 0};
+  bit  held_half = 1'b0;                       // hold as the model read it for the running half period
   real last_edge = 0.0;
   real last_half [2];
   real last_vint [2];
+  real last_error [2];                         // sample less its own side's target (V)
+  real vint_before, own_target, error, expected_half, expected_vint;
+  int  finished;
 
   always @(clk) begin
     if (halves > 0) begin
@@ -111,9 +134,34 @@ module cedro_tb;
                              + parameter_at("t_lag") + parameter_at("t_skew"), half_period)) > 1.0e-9)
         $fatal(1, "half period %0d does not match its held value", halves);
 
+      // The target of each side follows from vint before its transfer, and the sample's distance
+      // from it from vint's step, because the loop only makes the steps of A and B cancel.
+      // A held half sets vint to vint_hold as it starts, in the time step of this edge, so the
+      // transfer just before hold rises is not seen and goes unchecked.
+      finished = state_b ? 0 : 1;
+      if (!held_half && hold !== 1'b1) begin
+        expected_vint = transferred(finished, v_held, vint_before);
+        if (magnitude(vint - expected_vint) > VINT_TOLERANCE)
+          $fatal(1, "side %s transfer at half period %0d: vint %.9f V against %.9f V from its own target",
+                 finished != 0 ? "B" : "A", halves, vint, expected_vint);
+        if (vint > 0.0 && vint < VDD) begin
+          own_target = target(finished, vint_before);
+          error = -(vint - vint_before) / transfer_gain();
+          expected_half = side_half(finished, own_target + error);
+          if (magnitude(relative(half_period, expected_half)) > EXACT)
+            $fatal(1, "side %s half period %0d: %.6f ns against %.6f ns from its own target %.6f mV off by %.6f mV",
+                   finished != 0 ? "B" : "A", halves, half_period * 1e9, expected_half * 1e9, own_target * 1e3, error * 1e3);
+          last_error[finished] = error;
+          transfers[finished]++;
+        end
+      end
+
+      // hold changes 1 fs after an edge, never at one, so this is the value the model read for the next half
+      held_half = hold === 1'b1;
+      vint_before = vint;
       last_edge = edge_time;
-      last_half[state_b ? 0 : 1] = half_period;
-      last_vint[state_b ? 0 : 1] = vint;
+      last_half[finished] = half_period;
+      last_vint[finished] = vint;
       recorded = halves;
     end
   end
@@ -127,12 +175,23 @@ module cedro_tb;
     return last_half[0] + last_half[1];
   endfunction
 
+  // Settled, the two samples sit off their own targets by opposite amounts
+  task automatic check_sides(string run);
+    if (transfers[0] == 0 || transfers[1] == 0) $fatal(1, "%s: no transfer of side A or B checked", run);
+    if (magnitude(last_error[0] + last_error[1]) > CANCEL * (magnitude(last_error[0]) + 1.0e-6))
+      $fatal(1, "%s: the samples sit %.6f mV and %.6f mV off their own targets, which do not cancel",
+             run, last_error[0] * 1e3, last_error[1] * 1e3);
+    $display("%s: A %.6f ns, B %.6f ns, samples %.4f mV and %.4f mV off their own targets",
+             run, last_half[0] * 1e9, last_half[1] * 1e9, last_error[0] * 1e3, last_error[1] * 1e3);
+  endtask
+
   // SEQUENCE
   real settled, expected, held, shift, after;
   int  base;
 
   initial begin
     wait (loaded === 1'b1);
+    vint_before = vint;
     if (point("supply", 1) != VDD) $fatal(1, "the parameter set must have 1.8 V as its middle supply");
     vdd = VDD;
 
@@ -143,9 +202,10 @@ module cedro_tb;
     if (magnitude(relative(settled, expected)) > TOLERANCE)
       $fatal(1, "settled period %.6f ns against %.6f ns from the equation", settled * 1e9, expected * 1e9);
     $display("running: %.6f ns, equation %.6f ns", settled * 1e9, expected * 1e9);
+    check_sides("running");
 
     // held
-    @(negedge clk) hold = 1'b1;
+    @(negedge clk) #1 hold = 1'b1;
     run_to(halves + 21);
     held = period();
     if (magnitude(vint - parameter_at("vint_hold")) > 1.0e-12) $fatal(1, "vint is not vint_hold in hold");
@@ -157,7 +217,7 @@ module cedro_tb;
     $display("held: %.6f ns, equation %.6f ns", held * 1e9, held_period() * 1e9);
 
     // vtst step, running
-    @(negedge clk) hold = 1'b0;
+    @(negedge clk) #1 hold = 1'b0;
     run_to(halves + 400);
     settled = period();
     @(negedge clk) vtst = STEP;
@@ -175,8 +235,9 @@ module cedro_tb;
     if (magnitude(relative(period(), expected)) > TOLERANCE)
       $fatal(1, "period after the step %.6f ns against %.6f ns from the equation", period() * 1e9, expected * 1e9);
     $display("vtst step: first period %.3f ps, after 30 periods %.4f ps", shift * 1e12, after * 1e12);
+    check_sides("after the step");
 
-    $display("PASS cedro_tb: %0d half periods", halves);
+    $display("PASS cedro_tb: %0d half periods, %0d transfers of A and %0d of B checked", halves, transfers[0], transfers[1]);
     $finish;
   end
 

@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -6,11 +9,13 @@ import pytest
 
 from cedro_meas import MeasurementError, accumulated_jitter, jitter_slope
 from cedro_meas.model import (
-    at_supply, build, loop_period, simulate, read_parameters, read_record, record_difference, rising_edges, run_model,
-    settled_period, write_run,
+    MODEL, at_supply, build, loop_period, side_half, side_target, simulate, read_parameters, read_record,
+    record_difference, rising_edges, run_model, settled_period, transfer_gain, write_run,
 )
 
 CASE = Path(__file__).parent / "cases" / "model_tt.par"
+SIDES = Path(__file__).parent / "cases" / "model_tt_sides.par"
+CHOP_SIGN = Path(__file__).parent / "faults" / "model_chop_sign.patch"
 HEADER = "index time state half_period vth v_held vint\n"
 RUN = {"vdd": 1.8, "halves": 600, "hold": 0, "vtst": 0}
 
@@ -130,6 +135,37 @@ def test_settled_period_equals_the_loop_equation(tmp_path, parameters, commands,
     assert expected == pytest.approx(125.133e-9, rel=1e-4)
 
 
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+@pytest.mark.parametrize("vdd", [1.8, 1.71])
+def test_each_half_period_meets_its_own_target(tmp_path, commands, simulator, vdd):
+    parameters = read_parameters(SIDES)
+    assert parameters["ota_offset"] != [0.0]
+    assert parameters["q_sum_a"] != parameters["q_sum_b"]
+    record = run_model(simulator, tmp_path, parameters, dict(RUN, vdd=vdd), command=commands[simulator])
+    gain = transfer_gain(parameters, vdd)
+    before = np.concatenate([parameters["vint_start"], record["vint"][:-1]])
+    errors = np.zeros(len(before))
+    for index, (state, start, end, sample, half) in enumerate(
+            zip(record["state"], before, record["vint"], record["v_held"], record["half_period"])):
+        side = "ab"[int(state)]
+        target = side_target(parameters, vdd, side, start)
+
+        # the transfer from the held sample, with this side's sign, offset and charge
+        assert end == pytest.approx(start - gain * (sample - target), abs=1e-12), f"side {side}, half {index}"
+
+        # the half period from this side's target and the sample's distance from it
+        errors[index] = -(end - start) / gain
+        assert half == pytest.approx(side_half(parameters, vdd, side, target + errors[index]), rel=1e-12), \
+            f"side {side}, half {index}"
+
+    # settled, the samples sit off their targets by opposite amounts, and by more than rounding
+    settled = errors[-100:]
+    assert settled[0::2] + settled[1::2] == pytest.approx(0.0, abs=1e-12)
+    assert np.min(np.abs(settled)) > 0.5e-3
+    expected = loop_period(parameters, vdd, np.mean(record["vint"][-100:]))
+    assert settled_period(record, settle=300) == pytest.approx(expected, rel=1e-5)
+
+
 @pytest.mark.parametrize("vdd", [1.62, 1.71, 1.98])
 def test_settled_period_follows_the_supply_values(tmp_path, parameters, commands, vdd):
     record = run_model("icarus", tmp_path, parameters, dict(RUN, vdd=vdd), command=commands["icarus"])
@@ -184,6 +220,41 @@ def test_missing_parameter_fails(tmp_path, parameters, commands):
     broken = {name: values for name, values in parameters.items() if name != "ota_gain"}
     with pytest.raises(MeasurementError):
         run_model("icarus", tmp_path, broken, RUN, command=commands["icarus"])
+
+
+def compile_testbench(folder):
+    """cedro_tb of the model copy in folder, built in Icarus. A failed build fails the test."""
+    image = folder / "cedro_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(folder / "model" / "cedro.sv"),
+                             str(folder / "model" / "cedro_tb.sv")], capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        pytest.fail(f"cedro_tb did not build:\n{result.stdout}{result.stderr}")
+    return image
+
+
+@pytest.mark.parametrize("case", [CASE, SIDES], ids=["model_tt", "model_tt_sides"])
+def test_chop_sign_fault_fails_a_side(tmp_path, case):
+    assert read_parameters(case)["ota_offset"] != [0.0]
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on the PATH")
+    for name in ("clean", "fault"):
+        shutil.copytree(MODEL, tmp_path / name / "model")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CHOP_SIGN)], cwd=tmp_path / "fault",
+                             capture_output=True, text=True)
+    if applied.returncode != 0:
+        pytest.fail(f"the fault does not apply:\n{applied.stdout}{applied.stderr}")
+    assert (tmp_path / "fault" / "model" / "cedro.sv").read_text() != (MODEL / "cedro.sv").read_text()
+
+    runs = {}
+    for name in ("clean", "fault"):
+        image = compile_testbench(tmp_path / name)
+        runs[name] = subprocess.run(["vvp", "-n", str(image), f"+run={case}"], capture_output=True, text=True,
+                                    timeout=600)
+    clean, fault = runs["clean"], runs["fault"]
+    assert clean.returncode == 0 and "PASS cedro_tb" in clean.stdout, clean.stdout + clean.stderr
+    output = fault.stdout + fault.stderr
+    assert fault.returncode != 0 and "PASS cedro_tb" not in output
+    assert re.search(r"side [AB] (transfer at half period|half period) \d+", output), output
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

@@ -208,7 +208,23 @@ steps one half period at a time. At the start of each half period it takes
 vdd, vtst and hold, sets vth from the divider and vint, finds the crossing of
 the active ramp, adds cmp1's delay from its slope, the track switch and the
 skew, and takes the held sample. At the edge it moves vint by the transfer,
-unless hold is high, in which case vint sits at vint_hold. The edge is placed
+unless hold is high, in which case vint sits at vint_hold.
+
+In a transfer, sum settles at
+
+    v_sum = vref_ratio vdd + vref_shift ± ota_offset - (vint - vint_mid) / ota_gain
+
+with + for capacitor A and - for B, and vint falls by
+cs_ci (v_held - v_sum + q_sum) / (1 + (1 + cs_ci) / ota_gain), where q_sum
+is q_sum_a or q_sum_b of the side that transfers. We keep the two charges
+apart because the transfer switches and the chop edge tied to each capacitor
+put different charges onto sum.
+
+| Parameter | Meaning |
+|---|---|
+| ota_offset | the OTA's chopped offset, half of sum less vref at balance in the chop state of A's transfer less the same in B's (V) |
+| q_sum_a, q_sum_b | charge that reaches sum per transfer of that capacitor, as volts on Cs; positive lowers the held value at which vint stands still |
+| vref_shift | shift of vref by the chopper's charge pumped into the reference divider (V) | The edge is placed
 at the unquantised edge time (1 fs precision), and the record carries that
 time exactly. The same source runs in Icarus Verilog (`-g2012`, 12 and 13) and
 Verilator (`--binary --timing`, 5.032 and 5.046), and both give the same
@@ -234,7 +250,7 @@ line and follows vdd on the quadratic through them. One value is a constant.
 - Three values: supply (rising).
 - One or three values: vref_ratio, th_vdd, th_int, th_tst, tau_a, tau_b, v0_a,
   v0_b, cmp_offset, t_track, t_lag, t_skew, v_inj_a, v_inj_b, cs_ci, ota_gain,
-  ota_offset, vint_mid, q_sum, vint_hold.
+  ota_offset, vint_mid, q_sum_a, q_sum_b, vref_shift, vint_hold.
 - One value: ramp_noise, noise_white, noise_corner, noise_lowest, seed,
   vint_start.
 - A table of 5 to 16 points: cmp_slope (V/s, rising) and cmp_delay (s), read
@@ -257,16 +273,31 @@ time (s), state (0 for A), half period (s), vth, v_held and vint.
 and reads the record. `make model_test` runs the self-checking `cedro_tb` in
 both simulators and the reset test `cedro_reset_tb` in Icarus, on the
 parameter set `tests/cases/model_tt.par` (R Ct = 122 ns, vth = 0.24 vdd +
-0.4 vint, noise off).
+0.4 vint, noise off, equal charges on sum). `cedro_tb` also runs on
+`tests/cases/model_tt_sides.par`, which differs only in q_sum_a = 3.5 mV,
+q_sum_b = -2.5 mV and vref_shift = 1.5 mV.
+
+The loop only makes the vint steps of A and B cancel, so with chopping each
+held sample sits off its own side's target (v_sum - q_sum) by an error that
+follows from vint's step, and the errors of A and B are opposite. `cedro_tb`
+and `tests/test_model.py` check every transfer against the transfer equation
+from vint before it, and every half period against the ramp to its own
+side's target plus that error, both to rounding. Settled, the two errors
+must cancel. A transfer is not checked at the edge where hold rises, because
+the held half sets vint to vint_hold in the same time step. The fault
+`tests/faults/model_chop_sign.patch` swaps the chop sign, which moves the
+sum of the halves by less than 1 ppm, and `tests/test_model.py` requires
+`cedro_tb` to fail on it with a side's message.
 
 Figures from the model on `tests/cases/model_tt.par` at 1.8 V. The first
-three rows are printed by `make model_test`, and the jitter rows are the
+four rows are printed by `make model_test`, and the jitter rows are the
 slopes that the jitter test in `tests/test_model.py` checks.
 
 | Run | Figure |
 |---|---|
 | settled period, running, against the loop equation | 125.1332 ns against 125.1330 ns (1.6e-6) |
 | held period against its equation | 131.8701 ns, exact to rounding |
+| settled samples off their own targets, A and B | -2.0766 and +2.0766 mV (+1.2495 and -1.2495 mV on model_tt_sides.par) |
 | 5 mV step on vtst, first period and 30 periods later | +360.4 ps, +0.68 ps |
 | accumulated jitter slope, 0.5 mV ramp noise, N = 1 to 64 and 16 to 256 | 0.48 and 0.41 |
 | the same, 0.5 mV threshold noise with a 1 MHz corner | 0.26 and 0.08 |

@@ -12,6 +12,7 @@ from cedro_meas import model
 from cedro_meas.edges import crossings
 from cedro_meas.equation import ramp_fit
 from cedro_meas.jitter import accumulated_jitter, jitter_slope
+from cedro_meas.noise import floor_and_corner, model_corner, white_rms
 from cedro_meas.post import read_numbers
 from cedro_meas.waveform import MeasurementError, read_wrdata
 
@@ -156,27 +157,20 @@ def cmp(folder, supply):
 
 # NOISE
 
-def noise(folder, supply, frequency):
-    """Threshold noise from cmp1's input-referred density, and the ramp's own noise.
+def noise(folder, supply, half_period):
+    """Threshold noise from cmp1's input-referred and output densities, and the ramp's own noise.
 
-    The white part per crossing is cmp1's whole input-referred rms, as in the phase noise
-    estimate. The model's flicker corner is set so that its 1/f density at the crossing rate
-    equals cmp1's own, whose white floor the sampling raises to 2 sigma^2 / crossing rate.
+    The white part per crossing is cmp1's floor over the noise bandwidth of its gain. The pole
+    sum carries cmp1's flicker alone, matched at its corner.
     """
     simulate(folder, "noise", {"supply": supply}, ["cmp_noise.data", "noise_total.data"])
-    spectrum = read_numbers(folder, "cmp_noise.data", 2)
-    cmp_total, ramp_total = read_numbers(folder, "noise_total.data", 2)[0]
-    density = spectrum[:, 1] ** 2
-    white = float(np.median(density[(spectrum[:, 0] > 10e6) & (spectrum[:, 0] < 100e6)]))
-    above = np.nonzero(density < 2 * white)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise MeasurementError("cmp1's flicker corner lies outside the noise sweep")
-    corner = float(spectrum[above[0], 0])
-    rate = 2 * frequency
-    sampled_white = 2 * cmp_total ** 2 / rate
-    return {"noise_white": float(cmp_total), "ramp_noise": float(ramp_total),
-            "noise_corner": corner * white / sampled_white, "cmp_corner": corner,
-            "cmp_density": math.sqrt(white)}
+    frequency, inoise, onoise = read_numbers(folder, "cmp_noise.data", 3).T
+    ramp_total = read_numbers(folder, "noise_total.data", 1)[0, 0]
+    white, corner, exponent = floor_and_corner(frequency, inoise, onoise)
+    sigma = white_rms(frequency, inoise, onoise)
+    return {"noise_white": sigma, "ramp_noise": float(ramp_total),
+            "noise_corner": model_corner(white, corner, sigma, half_period),
+            "cmp_floor": math.sqrt(white), "cmp_corner": corner, "cmp_exponent": exponent}
 
 
 # TIMING CORE
@@ -410,24 +404,32 @@ def quiet(table):
 
 
 def model_runs(folder, table, supply):
-    """Settled period in both simulators, the noise record in both, and the supply sweep."""
+    """Settled period in both simulators, the noise record in both, the threshold and ramp
+    noise records alone in Verilator, and the supply sweep."""
     folder = Path(folder)
     commands = {simulator: model.build(simulator, folder / simulator) for simulator in model.SIMULATORS}
     settled = {"vdd": supply, "halves": SETTLE_HALVES + PERIOD_HALVES, "hold": 0, "vtst": 0}
-    periods, records = {}, {}
+    noisy = dict(settled, halves=SETTLE_HALVES + 2 * JITTER_PERIODS)
+    periods, full = {}, {}
     for simulator, command in commands.items():
         record = model.run_model(simulator, folder / simulator / "settled", quiet(table), settled, command)
         periods[simulator] = model.settled_period(record, SETTLE_HALVES)
-        noisy = dict(settled, halves=SETTLE_HALVES + 2 * JITTER_PERIODS)
-        records[simulator] = model.run_model(simulator, folder / simulator / "jitter", table, noisy, command)
-    difference = model.record_difference(records["icarus"], records["verilator"])
+        full[simulator] = model.run_model(simulator, folder / simulator / "jitter", table, noisy, command)
+    difference = model.record_difference(full["icarus"], full["verilator"])
+
+    alone = {"threshold": dict(table, ramp_noise=0.0),
+             "ramp": dict(table, noise_white=0.0, noise_corner=0.0)}
+    records = {"full": full["verilator"]}
+    for name, parameters in alone.items():
+        records[name] = model.run_model("verilator", folder / "verilator" / f"jitter_{name}", parameters, noisy,
+                                        commands["verilator"])
 
     sweep = []
     for level in SWEEP:
         run = dict(settled, vdd=float(level))
         record = model.run_model("verilator", folder / "sweep", quiet(table), run, commands["verilator"])
         sweep.append((float(level), model.settled_period(record, SETTLE_HALVES)))
-    return periods, records["verilator"], difference, sweep
+    return periods, records, difference, sweep
 
 
 def jitter(record):
@@ -461,14 +463,17 @@ def main():
     divider, amplifier, comparator, cores, transistor = blocks(folder, supply)
     entry = cores[supply]
     estimate = 1.0 / (math.log(1 / (1 - divider[supply]["vref_ratio"])) * (entry["a"]["tau"] + entry["b"]["tau"]))
-    noise_result = noise(folder / "noise", supply, estimate)
+    half_period = entry["a"]["tau"] * math.log(1 / (1 - divider[supply]["vref_ratio"]))
+    noise_result = noise(folder / "noise", supply, half_period)
     table = parameters(divider, amplifier, comparator, cores, noise_result, supply)
     table["noise_lowest"] = estimate / (2 * JITTER_PERIODS)
     table["seed"] = SEED
     model.write_run(folder / "cedro.par", table, {})
 
-    periods, record, difference, sweep = model_runs(folder / "model", table, supply)
-    spans, sigmas, slope, slope_large, phase_noise = jitter(record)
+    periods, records, difference, sweep = model_runs(folder / "model", table, supply)
+    spans, sigmas, slope, slope_large, phase_noise = jitter(records["full"])
+    slope_threshold = jitter(records["threshold"])[2]
+    slope_ramp = jitter(records["ramp"])[2]
     write_table(folder / "sweep.csv", ["vdd", "period"], sweep)
     write_table(folder / "jitter.csv", ["periods", "sigma"], zip(spans, sigmas))
 
@@ -478,6 +483,8 @@ def main():
         "period_error_pct": error,
         "jitter_slope": slope,
         "jitter_slope_large_n": slope_large,
+        "jitter_slope_threshold": slope_threshold,
+        "jitter_slope_ramp": slope_ramp,
         "model_freq_mhz": 1e-6 / periods["icarus"],
         "transistor_freq_mhz": 1e-6 / transistor["period"],
         "transistor_drift_pct": 100 * transistor["drift"],
@@ -488,6 +495,9 @@ def main():
         "ota_gain_db": 20 * math.log10(amplifier[supply]["ota_gain"]),
         "cmp_delay_ns": 1e9 * float(np.interp(math.log(9e6), np.log(SLOPES), comparator["cmp_delay"])),
         "cmp_noise_uv": 1e6 * noise_result["noise_white"],
+        "cmp_floor_nv": 1e9 * noise_result["cmp_floor"],
+        "cmp_corner_khz": 1e-3 * noise_result["cmp_corner"],
+        "cmp_flicker_exponent": noise_result["cmp_exponent"],
         "ramp_noise_uv": 1e6 * noise_result["ramp_noise"],
         "held_minus_vref_mv": 1e3 * (0.5 * (entry["a"]["equilibrium"] + entry["b"]["equilibrium"])
                                      - 0.5 * (entry["a"]["vref"] + entry["b"]["vref"])),

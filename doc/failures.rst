@@ -1005,3 +1005,26 @@ switch's channel charge on the held sample, which moves every corner up by
 about 0.46%. The clean-clone CI run of 08cffe4 gives +0.13%, -0.67% and
 +0.91% at tt, slow_cold and fast_hot, and the crossings -0.87% to +0.55%. The
 supply figures are in ``doc/supply_budget.rst`` and ``doc/crossings.rst``.
+
+Model bench: cmp1's flicker counted twice
+-----------------------------------------
+
+The noise deck of the model bench set noise_white to cmp1's whole
+input-referred rms from 1 kHz to 10 GHz, 194.6 uV at tt, most of it flicker
+below 10 MHz. The model's pole sum then added that flicker a second time.
+The model's white density came out at 68.8 nV/rtHz against 37.9 nV/rtHz for
+cmp1's own floor, and it moved with the start of the sweep. jitter_slope, 0.308 at
+tt, was a fit across the knee between a bounded term and a growing one
+(``signoff sim signoff/cedro.toml model --corner tt`` on cbb7387, extracted
+core, model).
+
+Fix: the deck writes cmp1's output density as well as its input-referred
+density, and ``cedro_meas/noise.py`` fits the input density as a floor plus a
+flicker term below the point where the later stages' noise appears. cmp1's
+flicker falls as f^-0.84, not 1/f, so its exponent is fitted too. noise_white
+is now the floor over the noise bandwidth of cmp1's gain (86.8 uV), and
+noise_corner is set so that the pole sum carries only the flicker, as a 1/f
+line through cmp1's corner (37.9 nV/rtHz, 4.81 MHz). Below the corner the
+model therefore holds somewhat more flicker than cmp1. With the same command
+jitter_slope is now 0.339, from a threshold-only record at 0.188 and a
+ramp-only record at 0.444, so the row still misses its 0.4 stretch bound.

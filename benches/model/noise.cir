@@ -17,16 +17,13 @@ xramp ramp_supply 0 0 vdd capa capb cedro_ramp
 .control
 set num_threads=1
 op
-ac lin 1 100k 100k
-let gain = mag(v(out))
-set cmp_gain = "$&gain"
 noise v(out) vcm dec 20 1k 10g
-let total = onoise_total/$cmp_gain
-set cmp_total = "$&total"
 setplot noise1
-wrdata cmp_noise.data inoise_spectrum
+set wr_singlescale
+wrdata cmp_noise.data inoise_spectrum onoise_spectrum
+unset wr_singlescale
 noise v(capa) vramp dec 20 1k 10g
 let total = onoise_total
 set ramp_total = "$&total"
-echo "$cmp_total $ramp_total" > noise_total.data
+echo "$ramp_total" > noise_total.data
 .endc

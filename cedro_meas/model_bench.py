@@ -339,7 +339,8 @@ def driven_trips(phases, supply, target, cmp_delay, cmp_offset):
     return np.array(trips), thresholds, levels
 
 
-def core_driven(folder, supply, phases, vsum, cmp_delay, cmp_offset):
+def core_driven(folder, supply, phases, divider, cmp_delay, cmp_offset):
+    vsum = divider["vref_ratio"] * supply
     trips, thresholds, levels = driven_trips(phases, supply, vsum, cmp_delay, cmp_offset)
     stop = trips[-1] + 5e-9
     changes = {phase: [] for phase in PHASES}
@@ -354,8 +355,9 @@ def core_driven(folder, supply, phases, vsum, cmp_delay, cmp_offset):
         lines.append(source(f"{phase}_in", f"{phase}_in", initial,
                             [(t, supply * (1 - d)) for t, d in changes[phase]]))
     switch = trips[DRIVEN_TRIPS] + 5e-9
-    lines.append(f"vth vth 0 pwl(0 {thresholds[0]:.6g} {switch:.6g} {thresholds[0]:.6g} "
-                 f"{switch + 1e-9:.6g} {thresholds[1]:.6g})")
+    drives = [(level - divider["th_vdd"] * supply) / divider["th_int"] for level in thresholds]
+    lines.append(f"vdrive drive 0 pwl(0 {drives[0]:.6g} {switch:.6g} {drives[0]:.6g} "
+                 f"{switch + 1e-9:.6g} {drives[1]:.6g})")
     simulate(folder, "core_driven", {"supply": supply, "vsum": vsum, "stop": stop}, ["core_driven.data"],
              extra="\n".join(lines))
     data = read_wrdata(Path(folder) / "core_driven.data", DRIVEN_SIGNALS, stop=stop)
@@ -648,8 +650,8 @@ def blocks(folder, corner_supply):
         phases = logic(folder / f"logic_{supply}", supply)
         found = comparator.result()
         delay = float(np.interp(math.log(9e6), np.log(SLOPES), found["cmp_delay"]))
-        core_result = core_driven(folder / f"core_driven_{supply}", supply, phases,
-                                  divider[supply]["vref_ratio"] * supply, delay, found["cmp_offset"])
+        core_result = core_driven(folder / f"core_driven_{supply}", supply, phases, divider[supply], delay,
+                                  found["cmp_offset"])
         return phases, core_result
 
     with ThreadPoolExecutor(WORKERS) as pool:

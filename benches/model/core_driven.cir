@@ -1,8 +1,9 @@
 * DRAWN CORE WITH ITS PHASES FROM SOURCES
 * Each phase comes through a copy of the logic's output inverter for it, from edges placed
 * as the logic bench gave them, and sum is held by a source at vref. The charge into that
-* source is integrated on 1 pF. vth moves between two levels with the ramps, so that cmp1
-* trips where it would in the loop and its kick reaches the timing node as there.
+* source is integrated on 1 pF. vth comes through a copy of the threshold divider from a
+* source in place of vint, which moves between two levels with the ramps, so that cmp1 trips
+* where it would in the loop and its kick reaches the timing node as there.
 vsupply vdd 0 {supply}
 xbias vdd 0 pbias cedro_bias
 xcore vdd 0 pbias vth sum rsta rstb sela selb tra trb xa xb cmp ramp cedro_core
@@ -10,6 +11,7 @@ ccmp cmp 0 8f
 xwindow_load vdd 0 ramp vlow window pbias cedro_window
 vlow vlow 0 {0.2*supply}
 cwindow window 0 3f
+xthreshold vdd 0 drive 0 vth cedro_threshold
 
 * SUM AND ITS CHARGE
 vsum sum_source 0 {vsum}

@@ -252,23 +252,31 @@ def logic_measure(data, supply, stop):
         found = [t for t, d in edges[phase] if d == direction and start < t < start + within]
         return found[0] if found else None
 
+    # The first trips after power-up may find the flip-flop and the done flags still unsettled.
     sides, track, skew = [], {"a": [], "b": []}, {"a": [], "b": []}
-    for trip in trips:
+    for number, trip in enumerate(trips):
         ends = [side for side in ("a", "b") if first_after(f"tr{side}", 0, trip) is not None]
+        if len(ends) != 1 and number < LOGIC_SETTLED:
+            sides.append(None)
+            continue
         if len(ends) != 1:
             raise MeasurementError(f"no single track switch opens after the trip at {trip:.4g} s")
         side = ends[0]
         other = "b" if side == "a" else "a"
         sample = first_after(f"tr{side}", 0, trip)
         start = first_after(f"rst{other}", 0, trip)
+        if start is None and number < LOGIC_SETTLED:
+            sides.append(None)
+            continue
         if start is None:
             raise MeasurementError(f"rst{other} does not fall after the trip at {trip:.4g} s")
         sides.append(side)
-        if len(sides) > LOGIC_SETTLED:
+        if number >= LOGIC_SETTLED:
             track[side].append(sample - trip)
             skew[side].append(start - sample)
-    if any(a == b for a, b in zip(sides, sides[1:])):
-        raise MeasurementError(f"the trips do not end the two ramps in turn: {''.join(sides)}")
+    settled = sides[LOGIC_SETTLED:]
+    if any(a == b for a, b in zip(settled, settled[1:])):
+        raise MeasurementError(f"the trips do not end the two ramps in turn: {''.join(settled)}")
 
     # The edges of one settled pair of trips, each as a delay after the trip before it.
     first = LOGIC_SETTLED if sides[LOGIC_SETTLED] == "a" else LOGIC_SETTLED + 1

@@ -29,6 +29,7 @@ cload clk 0 50f
 * WIRE LOADS
 * as in the top cell
 cwsum sum 0 8f
+cwramp ramp 0 4f
 cwvth vth 0 6f
 cwvint vint 0 6f
 cwrsta rsta 0 4f

@@ -1028,3 +1028,33 @@ line through cmp1's corner (37.9 nV/rtHz, 4.81 MHz). Below the corner the
 model therefore holds somewhat more flicker than cmp1. With the same command
 jitter_slope is now 0.339, from a threshold-only record at 0.188 and a
 ramp-only record at 0.444, so the row still misses its 0.4 stretch bound.
+
+Model bench: the loop-opened core deck lacked the ramp's wire load
+------------------------------------------------------------------
+
+The 4 fF wire load on ramp that the top cell gained with R27 was not added to
+the model bench's core deck (``benches/model/core.cir``), which then fitted a
+ramp 0.4% faster than the oscillator's. With the parameters now taken from
+the driven core, which has the load, the deck is only a cross-check, and the
+missing load showed there: the deck's period extrapolated to where vint
+stands still lay 0.44% (tt) and 0.48% (fast_hot) below the oscillator, and
+swapping the ramp's tau and v0 for the deck's moved the model by -0.42% and
+-0.46% (``signoff sim signoff/cedro.toml model --corner tt,fast_hot`` on
+b0512fc, extracted core).
+
+Fix: the core deck carries the same 4 fF as the top cell. The cross-check
+then reads -0.05% at tt and -0.03% at slow_cold, and the ramp term -0.03% at
+both (``signoff sim signoff/cedro.toml model --corner tt,slow_cold`` on
+64efc84, extracted core).
+
+Model bench: phase logic unsettled at power-up
+----------------------------------------------
+
+The logic bench starts from a DC operating point and trips cmp every 70 ns.
+At slow_cold and 1.8 V the first trip found the done flags unsettled, so
+rstb fell without any track switch opening, and the bench stopped on that
+trip (``signoff sim signoff/cedro.toml model --corner slow_cold`` on b0512fc,
+schematic logic).
+
+Fix: a trip before the sixth may end neither ramp. From the sixth on, every
+trip must open exactly one track switch and the two ramps must end in turn.

@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM := build/osc_tt
 
-.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms
+.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
 
 # The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
 # waveform, so the plot is drawn before the exit status is passed on.
@@ -80,6 +80,10 @@ BLOCK_BENCHES := logic cmp cmpnoise window ramp bias_op currents dividers integr
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$bench --corner tt -j 1 || exit 1; done
 
+# The osc bench at tt and 1.8 V at 0, 27 and 85 C, outside CI, for the datasheet
+temperature: layout
+	signoff sim benches/temperature/temperature.toml osc -j $(JOBS) --out build/temperature
+
 # Block benches, the supply bench and the osc bench at the corner crossings, outside CI. The figures are
 # recorded in doc/crossings.rst.
 crossings:
@@ -112,8 +116,9 @@ supply_budget:
 	echo "tt, mismatch draw $$sample:"; $(PYTHON) -m cedro_meas.terms report $(BUDGET) $(BUDGET) tt $$sample || status=1; \
 	exit $$status
 
-# The datasheet's electrical table and curves, from a whole sign-off run of signoff/cedro.toml
-# and the crossings run. RUN names the run in the datasheet.
+# The datasheet's tables and curves and the README's results table, from a whole sign-off run of
+# signoff/cedro.toml, the crossings run and the temperature run. RUN names the run in both documents.
 RUN ?= a sign-off run of signoff/cedro.toml
 datasheet:
-	$(PYTHON) -m cedro_meas.datasheet build/signoff/cedro "$(RUN)" build/crossings
+	$(PYTHON) -m cedro_meas.datasheet build/signoff/cedro "$(RUN)" --crossings build/crossings \
+	  --temperature build/temperature

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from cedro_meas.edges import crossings, periods
+from cedro_meas.edges import crossings, duty, periods
 from cedro_meas.equation import charge_capacitance, equation_error_pct, equation_period, node_capacitance
 from cedro_meas.waveform import MeasurementError, read_wrdata
 
@@ -180,6 +180,34 @@ def window_margin(data, start, stop):
     return float(np.min(margins))
 
 
+def transition_times(time, signal, supply, direction, start, stop):
+    """10 to 90% times of the clock's edges whose mid-supply crossing lies between start and stop."""
+    first, last = (0.1, 0.9) if direction == "rise" else (0.9, 0.1)
+    leaving = crossings(time, signal, first * supply, direction)
+    arriving = crossings(time, signal, last * supply, direction)
+    spans = []
+    for middle in crossings(time, signal, 0.5 * supply, direction, start, stop):
+        before = leaving[leaving <= middle]
+        after = arriving[arriving >= middle]
+        if len(before) == 0 or len(after) == 0:
+            raise MeasurementError(f"clk edge at {middle:.4g} s does not pass 10% and 90% of the supply")
+        spans.append(after[0] - before[-1])
+    if len(spans) < 4:
+        raise MeasurementError(f"{len(spans)} clk {direction} edges, need 4")
+    return np.array(spans)
+
+
+def clock_shape(time, clock, supply, start, stop):
+    """Duty cycle and mean 10 to 90% rise and fall times of clk between start and stop."""
+    rising = crossings(time, clock, 0.5 * supply, "rise", start, stop)
+    falling = crossings(time, clock, 0.5 * supply, "fall", start, stop)
+    return {
+        "duty_pct": 100.0 * duty(rising, falling),
+        "rise_ps": 1e12 * float(np.mean(transition_times(time, clock, supply, "rise", start, stop))),
+        "fall_ps": 1e12 * float(np.mean(transition_times(time, clock, supply, "fall", start, stop))),
+    }
+
+
 def mean_between(data, name, start, stop):
     time = data["time"]
     part = (time >= start) & (time <= stop)
@@ -230,6 +258,7 @@ def osc():
         "vint_v": mean_between(data, "v(x1.vint)", running[0], running[-1]),
         "vth_ratio": mean_between(data, "v(x1.vth)", running[0], running[-1]) / supply,
     }
+    figures.update(clock_shape(time, data["v(clk)"], supply, running[0], running[-1]))
     return figures
 
 

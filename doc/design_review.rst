@@ -307,5 +307,8 @@ a row says otherwise, and the runs that made them are named in the table.
      - The datasheet's source column was typed in, and its corners plot
        labelled the corners as 1.8 V values.
      - cosmetic
-     - Open, with the datasheet's next revision.
-     - Listed in ``signoff/pending`` (model_review).
+     - The datasheet reads each figure's source from the netlist that its
+       bench simulated, and labels each corner bar with the process,
+       passives, supply and temperature that its deck read.
+     - ``tests/test_datasheet.py`` on two small netlists, and ``make
+       datasheet`` on the clean-clone CI run.

@@ -427,3 +427,33 @@ def test_window_margin_refuses_a_half_period_without_transfer():
     data["v(x1.xb)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasurementError):
         window_margin(data, 0.0, data["time"][-1])
+
+
+# CLOCK SHAPE
+
+def trapezoid_clock(count, period, high, rise, fall, supply=1.8, step=5e-12):
+    """A clock with straight 0 to 100% edges of rise and fall, high for high of each period at mid-supply."""
+    starts = 20e-9 + period * np.arange(count)
+    ends = starts + high * period
+    corners = np.sort(np.concatenate([starts - rise / 2, starts + rise / 2, ends - fall / 2, ends + fall / 2]))
+    levels = np.tile([0.0, supply, supply, 0.0], count)
+    time = np.arange(0.0, starts[-1] + period, step)
+    return time, np.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def test_clock_shape_of_known_duty_and_edges():
+    from cedro_meas.post import clock_shape
+
+    time, clock = trapezoid_clock(20, PERIOD, 0.47, 200e-12, 125e-12)
+    shape = clock_shape(time, clock, 1.8, 0.0, time[-1])
+    assert shape["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    assert shape["rise_ps"] == pytest.approx(0.8 * 200, abs=0.5)
+    assert shape["fall_ps"] == pytest.approx(0.8 * 125, abs=0.5)
+
+
+def test_clock_shape_refuses_edges_that_stop_short_of_the_rails():
+    from cedro_meas.post import clock_shape
+
+    time, clock = trapezoid_clock(20, PERIOD, 0.5, 150e-12, 150e-12)
+    with pytest.raises(MeasurementError):
+        clock_shape(time, 0.2 + 0.7 * clock, 1.8, 0.0, time[-1])

@@ -111,9 +111,9 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
-def read_rows(paths):
-    """Every [[spec]] row of a configuration, by name."""
-    rows = {}
+def read_configuration(paths):
+    """Every [[spec]] row of a configuration by name, and its corners."""
+    rows, corners = {}, []
     for path in paths:
         try:
             with open(ROOT / path, "rb") as handle:
@@ -122,13 +122,14 @@ def read_rows(paths):
             raise MeasurementError(f"cannot read {path}: {error}") from error
         for row in table.get("spec", []):
             rows[row["name"]] = row
-    return rows
+        corners += table.get("corner", [])
+    return rows, corners
 
 
 def read_limits(paths):
     """Limits of every row, from the configuration's limits files."""
     return {name: (row.get("min"), row.get("max"), row.get("stretch", False))
-            for name, row in read_rows(paths).items()}
+            for name, row in read_configuration(paths)[0].items()}
 
 
 def corner_of(where):
@@ -286,7 +287,7 @@ class Run:
         self.folder = Path(folder)
         self.name = name
         self.values = read_values(self.folder / "spec" / "values.csv")
-        self.rows = read_rows(CONFIGS[configuration])
+        self.rows, self.corners = read_configuration(CONFIGS[configuration])
         self.sources = {}
 
     def bench_folder(self, bench, where):
@@ -327,12 +328,14 @@ class Run:
         if line.row not in self.values:
             raise MeasurementError(f"{self.name}: no row {line.row}")
         bench = self.bench(line.row)
+        corners = self.expected_corners(line)
         order = {}
         found = []
         for where, value, _ in self.values[line.row]:
             position = order.get(where, 0)
             order[where] = position + 1
-            if is_sample(where) != samples:
+            # signoff sim judges a row at every corner that it runs, also outside the row's own.
+            if is_sample(where) != samples or corner_of(where) not in corners:
                 continue
             if line.at is not None and line.at not in where.split()[1:]:
                 continue
@@ -347,7 +350,8 @@ class Run:
     def expected_corners(self, line):
         if line.figure:
             return CORNERS
-        return self.rows[line.row].get("corners", CORNERS)
+        corners = [corner["name"] for corner in self.corners]
+        return self.rows[line.row].get("corners", corners)
 
 
 def typical(entries, line):
@@ -462,8 +466,6 @@ def temperature_table(run):
 
 def results_table(run, limits):
     """The README's table: every line at each corner, and the model's figure of the same quantity at tt."""
-    model_folder = run.bench_folder("model", "tt")
-    model_figures = printed(model_folder)
     lines = [f"Figures from {run.name}, each marked with what its bench simulated: the drawn core "
              "from its extraction (extracted), schematics only (schematic), or the real-number "
              "model (model). The Model column is the model bench's figure of the same quantity "
@@ -483,10 +485,7 @@ def results_table(run, limits):
             cells.append(number(values[0]) if values else "")
         model = ""
         if line.model:
-            values = model_figures.get(line.model, [])
-            if len(values) != 1:
-                raise MeasurementError(f"{model_folder}: {len(values)} values of {line.model}, expected 1")
-            model = number(values[0])
+            model = number(run.figure("model", line.model, "tt")[0])
         unit = f" {line.unit}" if line.unit else ""
         bench = line.figure.split(".")[0] if line.figure else run.bench(line.row)
         limit = limit_text(run, line, entries, limits)
@@ -513,7 +512,7 @@ def new_figure(width, height):
 def save(figure, path):
     import matplotlib.pyplot as plt
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=90, bbox_inches="tight")
     plt.close(figure)
 
 
@@ -575,8 +574,8 @@ def plot_corners(run, crossing_run, temperature_run, path):
     axes.axvline(5.6, color="k", lw=0.8)
     axes.axvline(11.6, color="k", lw=0.8)
     axes.set_xlim(0, 12.5)
-    axes.set_xlabel("Frequency (MHz) at the process, passives, supply and temperature of each bar")
-    axes.legend(fontsize=6, loc="lower left")
+    axes.set_xlabel("Frequency (MHz)")
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     save(figure, path)
 
 

@@ -21,16 +21,45 @@ def test_ramp_source_slopes():
     assert stop == pytest.approx(times[-1])
 
 
-def test_chopped_split():
-    amplifier = {"ota_gain": 1e4, "vint_mid": 0.7}
-    # held values at which vint stands still: vref + s offset - q, with offset 2 mV and q 1 mV
-    core = {"a": {"vref": 0.72, "vint": 0.7, "equilibrium": 0.72 + 0.002 - 0.001},
-            "b": {"vref": 0.72, "vint": 0.7, "equilibrium": 0.72 - 0.002 - 0.001}}
-    offset, charge = model_bench.chopped(amplifier, core, 1.8)
-    assert offset == pytest.approx(0.002)
-    assert charge == pytest.approx(0.001)
-    swapped = {"a": core["b"], "b": core["a"]}
-    assert model_bench.chopped(amplifier, swapped, 1.8)[0] == pytest.approx(-0.002)
+def test_targets_split():
+    # OTA offsets of -1 mV and -3 mV in the two chop states, A transferring in state 0
+    amplifier = {"offset_0": -0.001, "offset_1": -0.003}
+    phases = {"chop": {"a": 0, "b": 1}}
+    charges = {"q_rise": 2e-16, "q_fall": -4e-16, "q_vref_rise": 1e-16, "q_vref_fall": 1e-16}
+    divider = {"vref_ratio": 0.4, "vref_tap": 1e5}
+    core = {side: {"tau": 100e-9, "cs": 200e-15, "q_switch": 0.001} for side in ("a", "b")}
+    split = model_bench.targets(amplifier, phases, charges, divider, core, 1.8)
+    frequency = 1 / (2 * 100e-9 * math.log(1 / 0.6))
+    assert split["ota_offset"] == pytest.approx(0.001)
+    assert split["pumped"] == pytest.approx(2e-16 * frequency * 1e5)
+    assert split["vref_shift"] == pytest.approx(-0.002 - split["pumped"])
+    # A follows the falling chop edge into state 0, B the rising one
+    assert split["q_sum_a"] == pytest.approx(0.001 - 0.002)
+    assert split["q_sum_b"] == pytest.approx(0.001 + 0.001)
+    swapped = model_bench.targets(amplifier, {"chop": {"a": 1, "b": 0}}, charges, divider, core, 1.8)
+    assert swapped["ota_offset"] == pytest.approx(-0.001)
+
+
+def test_core_period_extrapolates_to_no_step():
+    assert model_bench.core_period([(125e-9, -0.004), (127e-9, -0.012)]) == pytest.approx(124e-9)
+    with pytest.raises(MeasurementError):
+        model_bench.core_period([(125e-9, -0.004), (127e-9, -0.004)])
+
+
+def test_steps_place_each_edge():
+    text = model_bench.steps(0.0, [(10e-9, 1.8), (5e-9, 0.9)], edge=100e-12)
+    values = [float(field) for field in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 4.95e-9, 5.05e-9, 9.95e-9, 10.05e-9])
+    assert levels == pytest.approx([0, 0, 0.9, 0.9, 1.8])
+
+
+def test_input_events_follow_the_trips():
+    cmp, window = model_bench.input_events([100e-9, 170e-9])
+    assert cmp == [(100e-9, 1), (100e-9 + model_bench.CMP_HIGH, 0), (170e-9, 1), (170e-9 + model_bench.CMP_HIGH, 0)]
+    assert (170e-9 + model_bench.WINDOW_FALL, 0) in window
+    assert (100e-9 + model_bench.WINDOW_RISE, 1) in window
+    assert len(window) == 3
 
 
 def test_numbers_garbled(tmp_path):

@@ -34,14 +34,19 @@ model_test:
 	iverilog -g2012 -o $(MODEL)/cedro_reset_tb.vvp $(MODEL_SOURCES) model/cedro_reset_tb.sv
 	vvp -n $(MODEL)/cedro_reset_tb.vvp $(MODEL_CASE)
 
-# Both configurations run whole and side by side. The verdicts are checked
-# after the pending list is printed, so that a failed run still shows it.
+# Both configurations run whole and side by side, the core's on one core, where its 6.5 CPU
+# minutes still end long before the oscillator's, and the oscillator's on all, so that few runs
+# share a core: 14 copies of one deck on 8 cores took 103.6 CPU seconds each, against 84 with 8
+# copies. The verdicts are checked after the pending list is printed, so that a failed run
+# still shows it.
+CORE_JOBS := 1
 signoff: layout
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  /usr/bin/time -f "%e %U %S" -o build/$$name.time signoff run $$config > build/$$name.log 2>&1 & \
-	done; wait
+	@/usr/bin/time -f "%e %U %S" -o build/cedro_core.time signoff run signoff/cedro_core.toml -j $(CORE_JOBS) \
+	  > build/cedro_core.log 2>&1 & \
+	/usr/bin/time -f "%e %U %S" -o build/cedro.time signoff run signoff/cedro.toml -j $(JOBS) \
+	  > build/cedro.log 2>&1 & \
+	wait
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).log; \

@@ -1,6 +1,5 @@
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -71,10 +70,14 @@ def simulate(folder, name, params, outputs, extra=""):
     deck = write_deck(folder, name, params, extra)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "spice"), OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    # The run's own CPU time, so that the bench's cost is read per run
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+    if process.returncode != 0 or "error" in text.lower().replace("reltol", ""):
         raise MeasurementError(f"{name}: ngspice failed, see {folder / 'ngspice.log'}")
     for output in outputs:
         if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
@@ -642,40 +645,28 @@ def oscillator(folder, supply):
 
 # PARAMETERS
 
-WORKERS = 4
 CHECK_LEVELS = (-0.050, -0.035)
 
 
 def blocks(folder, corner_supply):
     """Every block simulation of the model bench, the transistor oscillator at each supply and
-    the loop-opened core deck that cross-checks them. The long runs go side by side, each one
-    ngspice process on one thread in its own folder."""
+    the loop-opened core deck that cross-checks them, one ngspice process at a time on one
+    thread, each in its own folder. signoff already runs one bench a core, and runs that share
+    a core take about a fifth more CPU time each."""
     folder = Path(folder)
     divider = {supply: dividers(folder / f"dividers_{supply}", supply) for supply in SUPPLIES}
     amplifier = {supply: ota(folder / f"ota_{supply}", supply) for supply in SUPPLIES}
-
-    def timing(supply, comparator):
-        phases = logic(folder / f"logic_{supply}", supply)
-        found = comparator.result()
-        delay = float(np.interp(math.log(9e6), np.log(SLOPES), found["cmp_delay"]))
-        core_result = core_driven(folder / f"core_driven_{supply}", supply, phases, divider[supply], delay,
-                                  found["cmp_offset"])
-        return phases, core_result
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        comparator = pool.submit(cmp, folder / "cmp", corner_supply)
-        timings = {supply: pool.submit(timing, supply, comparator) for supply in SUPPLIES}
-        transistor = {supply: pool.submit(oscillator, folder / f"oscillator_{supply}", supply) for supply in SUPPLIES}
-        check = pool.submit(core, folder / "core_check", corner_supply, divider[corner_supply], CHECK_LEVELS)
-        charges = {supply: pool.submit(integrator, folder / f"integrator_{supply}", supply) for supply in SUPPLIES}
-        comparator = comparator.result()
-        timings = {supply: job.result() for supply, job in timings.items()}
-        transistor = {supply: job.result() for supply, job in transistor.items()}
-        charges = {supply: job.result() for supply, job in charges.items()}
-        stop = check.result()
+    comparator = cmp(folder / "cmp", corner_supply)
+    delay = float(np.interp(math.log(9e6), np.log(SLOPES), comparator["cmp_delay"]))
+    phases, cores = {}, {}
+    for supply in SUPPLIES:
+        phases[supply] = logic(folder / f"logic_{supply}", supply)
+        cores[supply] = core_driven(folder / f"core_driven_{supply}", supply, phases[supply], divider[supply],
+                                    delay, comparator["cmp_offset"])
+    charges = {supply: integrator(folder / f"integrator_{supply}", supply) for supply in SUPPLIES}
+    transistor = {supply: oscillator(folder / f"oscillator_{supply}", supply) for supply in SUPPLIES}
+    stop = core(folder / "core_check", corner_supply, divider[corner_supply], CHECK_LEVELS)
     check = core_measure(folder / "core_check", corner_supply, CHECK_LEVELS, stop)
-    phases = {supply: timings[supply][0] for supply in SUPPLIES}
-    cores = {supply: timings[supply][1] for supply in SUPPLIES}
     return divider, amplifier, comparator, phases, cores, charges, transistor, check
 
 

@@ -125,8 +125,11 @@ supply_budget:
 	exit $$status
 
 # The datasheet's tables and curves and the README's results table, from a whole sign-off run of
-# signoff/cedro.toml, the crossings run and the temperature run. RUN names the run in both documents.
+# signoff/cedro.toml, the crossings run and the temperature run. RUN, CROSSINGS_RUN and
+# TEMPERATURE_RUN name the runs in both documents.
 RUN ?= a sign-off run of signoff/cedro.toml
+CROSSINGS_RUN ?= make crossings
+TEMPERATURE_RUN ?= make temperature
 datasheet:
 	$(PYTHON) -m cedro_meas.datasheet build/signoff/cedro "$(RUN)" --crossings build/crossings \
-	  --temperature build/temperature
+	  --crossings-name "$(CROSSINGS_RUN)" --temperature build/temperature --temperature-name "$(TEMPERATURE_RUN)"

@@ -444,6 +444,31 @@ def corners_table(run):
     return "\n".join(lines)
 
 
+def model_table(run):
+    """The model bench's own figures at each corner: its supply shift against the transistor
+    oscillator of the same bench, and the jitter slopes of its three noise records."""
+    names = [("sweep_shift_low_pct", "Model frequency change at 1.62 V", "%"),
+             ("transistor_shift_low_pct", "Transistor oscillator, the same", "%"),
+             ("supply_error_low_pct", "Model less transistors at 1.62 V", "%"),
+             ("sweep_shift_high_pct", "Model frequency change at 1.98 V", "%"),
+             ("transistor_shift_high_pct", "Transistor oscillator, the same", "%"),
+             ("supply_error_high_pct", "Model less transistors at 1.98 V", "%"),
+             ("period_error_pct", "Model period against the transistor oscillator", "%"),
+             ("core_check_pct", "Loop-opened core deck, extrapolated, against the transistor oscillator", "%"),
+             ("jitter_slope", "Jitter slope, threshold and ramp noise", ""),
+             ("jitter_slope_threshold", "Jitter slope, threshold noise alone", ""),
+             ("jitter_slope_ramp", "Jitter slope, ramp noise alone", "")]
+    labels = [corner_label(run, "model", corner) for corner in CORNERS]
+    lines = [f"Figures of the model bench from {run.name}. The transistor oscillator is the "
+             "bench's own, at 1.62, 1.8 and 1.98 V, with the extracted core.", "",
+             "| Figure | " + " | ".join(labels) + " | Unit |",
+             "|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, about, unit in names:
+        cells = [number(run.figure("model", name, corner)[0]) for corner in CORNERS]
+        lines.append(f"| {about} | " + " | ".join(cells) + f" | {unit} |")
+    return "\n".join(lines)
+
+
 def temperature_table(run):
     entries = run.entries(TEMPERATURE)
     bench = run.bench(TEMPERATURE.row)
@@ -681,6 +706,7 @@ def main(argv):
     sheet = fill(sheet, "mismatch table", mismatch_table(run, limits))
     sheet = fill(sheet, "temperature table",
                  temperature_table(temperature_run) if temperature_run else "No temperature run was given.")
+    sheet = fill(sheet, "model table", model_table(run))
     readme = fill(readme_path.read_text(), "results table", results_table(run, limits))
 
     doc = ROOT / "doc"

@@ -264,20 +264,59 @@ a row says otherwise, and the runs that made them are named in the table.
      - The model's period parameters came from a loop-opened copy of the
        whole oscillator, so model_period agreed by construction.
      - blocks sign-off
-     - Open. Parameters from benches that do not close the timing loop come
-       with the model's next revision.
-     - Listed in ``signoff/pending`` (model_review).
+     - The model bench takes every period parameter from decks that do not
+       close the loop from vint through vth, cmp1 and the logic: the drawn
+       core with its eight phases driven through copies of the logic's
+       output inverters and sum held by a source (tau, v0, v_inj, t_lag, Cs
+       and the charge per transfer, at two sample levels and each supply),
+       the phase logic with cmp and window from sources (t_skew, t_track,
+       the chop state of each transfer), the integrator with its chopper
+       clocked and its input held (Ci and the charge of each chop edge), the
+       OTA deck (gain, and its offset in each chop state) and the dividers.
+       model_period reads +0.21%, +0.12% and +0.26% at tt, slow_cold and
+       fast_hot, against 0.5%, in the clean-clone CI run of 0421162
+       (model against the same bench's transistor oscillator, extracted
+       core). The loop-opened core deck is kept as a printed cross-check
+       only: extrapolated to its equilibrium it lies -0.049%, -0.026% and
+       -0.045% from the oscillator, and both of its levels lie above that
+       equilibrium. The term figures, the core deck's parameters put in
+       place of each group of the blocks', move the model by 0.16% or less
+       (term_target_pct at fast_hot).
+     - model bench, row model_period at every corner, with core_check_pct
+       and term_ramp_pct, term_sampler_pct, term_skew_pct and
+       term_target_pct printed; ``tests/test_model_bench.py``.
    * - R23
      - The model's white threshold noise counted cmp1's flicker twice.
      - misleads
-     - Open, with the model's next revision.
-     - Listed in ``signoff/pending`` (model_review).
+     - cmp1's input density is fitted as a white floor plus a flicker
+       term, and noise_white is the floor alone over the noise bandwidth of
+       cmp1's gain, while the pole sum carries the flicker alone. At tt the
+       floor is 37.9 nV/rtHz with its corner at 4.81 MHz and a flicker
+       exponent of 0.84, and noise_white is 86.8 uV (clean-clone CI run of
+       0421162). The bench prints, beside jitter_slope (threshold and ramp
+       noise together), the slope of threshold noise alone and of ramp noise
+       alone, each over 10,000 periods with seed 1: 0.34, 0.18 and 0.44 at
+       tt, 0.34, 0.19 and 0.44 at slow_cold, 0.32, 0.16 and 0.44 at
+       fast_hot (model). The stretch row model_jitter_growth (0.4 to 0.6)
+       is missed at every corner, because the loop bounds the white
+       threshold noise.
+     - model bench, figures jitter_slope, jitter_slope_threshold and
+       jitter_slope_ramp; ``tests/test_noise.py`` gives the sizing a
+       synthetic spectrum of known floor and corner.
    * - R24
      - The model's supply sweep disagreed with the transistors by up to
        0.04% at the ends of the range.
      - misleads
-     - Open, with the model's next revision.
-     - Listed in ``signoff/pending`` (model_review).
+     - The driven core runs its two sample levels at each of 1.62, 1.8 and
+       1.98 V, and every supply-dependent parameter is taken at the three
+       supplies. The bench runs the transistor oscillator at the same three
+       supplies and prints the model's frequency change less the
+       transistors' at 1.62 and 1.98 V: +0.054% and -0.001% at tt, +0.033%
+       and -0.029% at slow_cold, +0.048% and -0.020% at fast_hot
+       (clean-clone CI run of 0421162). The difference is printed, not
+       bounded, and the datasheet gives it beside its supply plot.
+     - model bench, figures supply_error_low_pct and supply_error_high_pct
+       at every corner.
    * - R25
      - No model test checked each half period on its own, so a swapped chop
        sign passed.
@@ -307,8 +346,10 @@ a row says otherwise, and the runs that made them are named in the table.
      - minor
      - 4 fF on ramp in the top cell, also on the timing node copy that
        gives the equation's Ct, so the equation still holds the whole node.
-       Without it on the copy the equation read 0.45% high.
-     - osc bench at every corner.
+       Without it on the copy the equation read 0.45% high. The model
+       bench's loop-opened core deck carries the same 4 fF
+       (``doc/failures.rst``).
+     - osc bench at every corner, and core_check_pct of the model bench.
    * - R28
      - The datasheet's source column was typed in, and its corners plot
        labelled the corners as 1.8 V values.

@@ -1058,3 +1058,21 @@ schematic logic).
 
 Fix: a trip before the sixth may end neither ramp. From the sixth on, every
 trip must open exactly one track switch and the two ramps must end in turn.
+
+CI over its time and CPU budget with the model bench
+----------------------------------------------------
+
+The clean-clone CI run of 9dc1b73 took 32.5 minutes and 215.9 CPU minutes in
+its two sign-off runs, over the 30 minutes and 200 CPU minutes allowed. The
+model bench ran its decks four at a time inside one of signoff's jobs, and
+the core's sign-off ran beside the oscillator's with all eight cores of its
+own, so up to about 14 ngspice processes shared 8 cores. Shared cores cost
+CPU time as well as wall time: 14 copies of the model bench's oscillator deck
+on 8 cores took 103.6 CPU seconds each, against 84 with 8 copies, and the ief
+bench at tt took 777 s in that run against 443 s alone.
+
+Fix: the model bench runs its decks one at a time, each writing its CPU time
+to ``cpu_seconds`` (7.2 CPU minutes of ngspice at tt), the core's sign-off
+runs on one core, and the plateau start-up rows are listed before the
+shorter rows. The clean-clone CI run of 0421162 took 26.4 minutes and 188.7
+CPU minutes.

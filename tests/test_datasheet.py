@@ -146,3 +146,45 @@ def test_corner_label_names_what_was_run():
     setting = {"process": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 0.0}
     assert setting_label("slow_cold", setting) == "slow_cold: ss, R and C high, 1.62 V, 0 C"
     assert setting_label("slow_hot", setting, 1.8) == "slow_hot: ss, R and C high, 1.8 V, 0 C"
+
+
+# MODEL TABLE
+
+MODEL_FIGURES = ["sweep_shift_low_pct", "transistor_shift_low_pct", "supply_error_low_pct",
+                 "sweep_shift_high_pct", "transistor_shift_high_pct", "supply_error_high_pct",
+                 "period_error_pct", "core_check_pct", "jitter_slope", "jitter_slope_threshold",
+                 "jitter_slope_ramp"]
+
+
+def write_model_run(folder):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmodel_period,tt,0.2,%,model\n")
+    for number, corner in enumerate(SETTINGS, 1):
+        bench = folder / "spec" / "model" / corner
+        bench.mkdir(parents=True)
+        process, passives, temp, vdd = SETTINGS[corner]
+        (bench / "header.spice").write_text(HEADER.format(process=process, passives=passives, temp=temp, vdd=vdd))
+        (bench / "command.log").write_text(
+            "".join(f"{name} = {number + index / 100}\n" for index, name in enumerate(MODEL_FIGURES)))
+
+
+def test_model_table_gives_each_corner_its_own_figures(tmp_path):
+    from cedro_meas.datasheet import Run, model_table
+
+    write_model_run(tmp_path)
+    lines = model_table(Run(tmp_path, "a test run", "main")).splitlines()
+    assert "slow_cold: ss, R and C high, 1.62 V, 0 C" in lines[2]
+    error_low = next(line for line in lines if line.startswith("| Model less transistors at 1.62 V"))
+    assert error_low.split(" | ")[1:4] == ["1.02", "2.02", "3.02"]
+    slope = next(line for line in lines if line.startswith("| Jitter slope, ramp noise alone"))
+    assert slope.split(" | ")[1:4] == ["1.1", "2.1", "3.1"]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    from cedro_meas.datasheet import Run, model_table
+
+    write_model_run(tmp_path)
+    log = tmp_path / "spec" / "model" / "fast_hot" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("core_check_pct")))
+    with pytest.raises(MeasurementError, match="core_check_pct"):
+        model_table(Run(tmp_path, "a test run", "main"))

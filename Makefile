@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM := build/osc_tt
 
-.PHONY: sim test pytest model_test signoff blocks crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
+.PHONY: sim test pytest model_test signoff blocks crossings model_crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
 
 # The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
 # waveform, so the plot is drawn before the exit status is passed on.
@@ -96,6 +96,11 @@ temperature: layout
 # recorded in doc/crossings.rst.
 crossings:
 	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply osc -j $(JOBS) --out build/crossings
+
+# The model bench at the corner crossings, outside CI, about 8 CPU minutes a crossing. The figures
+# are recorded in doc/crossings.rst.
+model_crossings: layout
+	signoff sim benches/crossings/crossings.toml model -j $(JOBS) --out build/model_crossings
 
 # The supply bench over 30 seeded mismatch draws at tt, outside CI.
 mismatch:

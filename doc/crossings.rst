@@ -205,3 +205,89 @@ between the crossings is the track switch's turn-off term
 On e5f4ee4, before the core was redrawn and the reset switch narrowed, the
 same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to
 +0.120%.
+
+Model
+-----
+
+The model bench ran at the eight crossings on fab2f37, whose circuits,
+benches and model are those of 0421162 (``make model_crossings``, that is
+``signoff sim benches/crossings/crossings.toml model -j 8``). Each crossing
+takes every model parameter from its own block decks and holds the model to
+the bench's own transistor oscillator at the crossing's supply, with the
+extracted core. model_period (0.5%) is met at every crossing. The figures
+are the bench's, from the model except core_check_pct, which is the
+loop-opened core deck against the transistor oscillator. CPU is the sum of
+the bench's ngspice runs, from their ``cpu_seconds`` files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - model_period
+     - core_check_pct
+     - Model less transistors, 1.62 V
+     - Model less transistors, 1.98 V
+     - jitter_slope
+     - CPU
+   * - slow_hot
+     - +0.137%
+     - -0.104%
+     - +0.060%
+     - -0.045%
+     - 0.34
+     - 7.1 min
+   * - fast_hot_low
+     - +0.175%
+     - -0.037%
+     - +0.043%
+     - -0.017%
+     - 0.22
+     - 9.0 min
+   * - sf
+     - +0.132%
+     - -0.036%
+     - +0.033%
+     - -0.009%
+     - 0.35
+     - 8.4 min
+   * - fs
+     - +0.251%
+     - -0.072%
+     - +0.021%
+     - -0.025%
+     - 0.31
+     - 7.7 min
+   * - slow_passives_low_cold
+     - +0.158%
+     - -0.303%
+     - -0.036%
+     - +0.007%
+     - 0.35
+     - 9.6 min
+   * - slow_passives_low_hot
+     - +0.144%
+     - -0.199%
+     - -0.002%
+     - -0.018%
+     - 0.34
+     - 8.8 min
+   * - fast_passives_high_cold
+     - +0.189%
+     - -0.135%
+     - +0.017%
+     - +0.035%
+     - 0.33
+     - 7.5 min
+   * - fast_passives_high_hot
+     - +0.309%
+     - -0.207%
+     - +0.068%
+     - -0.003%
+     - 0.31
+     - 6.8 min
+
+The largest model_period, +0.31% at fast_passives_high_hot, keeps 0.19% to
+the limit. The core deck's cross-check drifts further from the oscillator
+where the passives cross the process (down to -0.30%), while the model built
+from the block decks stays within +0.13% to +0.31%. jitter_slope stays
+under the stretch row's 0.4 at every crossing, as at the corners.

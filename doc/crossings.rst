@@ -209,7 +209,8 @@ same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to
 Model
 -----
 
-The model bench ran at the eight crossings on fab2f37, whose circuits,
+The model bench ran at the eight crossings on fab2f37 with the model bench
+and its row added to ``benches/crossings/crossings.toml``, whose circuits,
 benches and model are those of 0421162 (``make model_crossings``, that is
 ``signoff sim benches/crossings/crossings.toml model -j 8``). Each crossing
 takes every model parameter from its own block decks and holds the model to

@@ -120,6 +120,7 @@ make sim         # the layout, then the oscillator at tt and its waveform plot b
 make test        # unit tests, the model's testbenches, then signoff run on each configuration in signoff/, then signoff/pending
 make datasheet   # the tables and plots of doc/datasheet.md and the table above, from build/signoff/cedro, build/crossings and build/temperature
 make crossings   # block benches, the supply bench and the osc bench at the corner crossings, outside CI
+make model_crossings  # the model bench at the corner crossings, outside CI, about 8 CPU minutes a crossing
 make temperature # the osc bench at tt and 1.8 V at 0, 27 and 85 C, outside CI, about 4 CPU minutes a corner
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
 make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI

@@ -380,20 +380,26 @@ DRIVEN_SIGNALS = ["v(xcore.capa)", "v(xcore.capb)", "v(xcore.xsampler_topa)", "v
 METER = 1e-12
 
 
-def driven_half(data, side, sample, supply):
-    """One ramp of capacitor side, ending at its sampling instant, and its held sample."""
-    half = 0.5 * supply
+def ramp_and_lag(data, side, sample, supply):
+    """The exponential fitted to one ramp of capacitor side, from its reset to 1 ns before its
+    sampling instant, the level that it starts from, and the time by which the sample lags it."""
     time = data["time"]
-    capacitor = data[f"v(xcore.cap{side})"]
-    start = preceding(crossings(time, data[f"v(rst{side})"], half, "fall"), sample)
+    start = preceding(crossings(time, data[f"v(rst{side})"], 0.5 * supply, "fall"), sample)
     ramp = (time >= start) & (time <= sample - 1e-9)
-    tau, origin = ramp_fit(time[ramp], capacitor[ramp], supply, 0.15 * supply, 0.45 * supply)
+    tau, origin = ramp_fit(time[ramp], data[f"v(xcore.cap{side})"][ramp], supply, 0.15 * supply, 0.45 * supply)
+    v0 = supply * (1 - math.exp(-(start - origin) / tau))
     before = sample - 1e-9
     level = value_at(data, f"v(xcore.cap{side})", before)
     lag = (level - value_at(data, f"v(xcore.xsampler_top{side})", before)) / ((supply - level) / tau)
-    opens = following(crossings(time, data[f"v(x{side})"], half, "rise"), sample)
+    return tau, v0, lag
+
+
+def driven_half(data, side, sample, supply):
+    """One ramp of capacitor side, ending at its sampling instant, and its held sample."""
+    tau, v0, lag = ramp_and_lag(data, side, sample, supply)
+    opens = following(crossings(data["time"], data[f"v(x{side})"], 0.5 * supply, "rise"), sample)
     held = value_at(data, f"v(xcore.xsampler_top{side})", opens - 0.2e-9)
-    return {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau)), "lag": lag, "held": held,
+    return {"tau": tau, "v0": v0, "lag": lag, "held": held,
             "injection": held - value_at(data, f"v(xcore.cap{side})", sample - lag)}
 
 
@@ -512,16 +518,8 @@ def core_half(data, side, other, sample, supply):
     """One ramp of capacitor side, ending at its sampling instant, and the start of its transfer."""
     half = 0.5 * supply
     time = data["time"]
-    capacitor = data[f"v(xcore.cap{side})"]
-    start = preceding(crossings(time, data[f"v(rst{side})"], half, "fall"), sample)
-    ramp = (time >= start) & (time <= sample - 1e-9)
-    tau, origin = ramp_fit(time[ramp], capacitor[ramp], supply, 0.15 * supply, 0.45 * supply)
-    v0 = supply * (1 - math.exp(-(start - origin) / tau))
-
+    tau, v0, lag = ramp_and_lag(data, side, sample, supply)
     before = sample - 1e-9
-    level = value_at(data, f"v(xcore.cap{side})", before)
-    slope = (supply - level) / tau
-    lag = (level - value_at(data, f"v(xcore.xsampler_top{side})", before)) / slope
 
     opens = following(crossings(time, data[f"v(x{side})"], 0.1 * supply, "rise"), sample)
     closes = following(crossings(time, data[f"v(x{side})"], 0.1 * supply, "fall"), opens)

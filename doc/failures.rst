@@ -1075,4 +1075,5 @@ Fix: the model bench runs its decks one at a time, each writing its CPU time
 to ``cpu_seconds`` (7.2 CPU minutes of ngspice at tt), the core's sign-off
 runs on one core, and the plateau start-up rows are listed before the
 shorter rows. The clean-clone CI run of 0421162 took 26.4 minutes and 188.7
-CPU minutes.
+CPU minutes, and that of 0cc5b8a 27.6 minutes and 195.0 CPU minutes, close
+to the 200 allowed: the model bench's ngspice runs alone took 26.3 of them.

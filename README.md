@@ -108,10 +108,14 @@ parameters from block simulations at the run's corner, holds its period to the
 transistor oscillator (model_period) and carries the long records, 10,000
 periods of jitter with 1/f threshold noise and the supply sweep in 10 mV steps.
 Its ports, parameter file, noise sources and decks are described in
-[doc/model.md](doc/model.md). The stretch row model_jitter_growth (0.4 to
-0.6) is missed at every corner, at 0.32 to 0.34: the loop bounds the white
-threshold noise, whose slope alone is 0.16 to 0.19, while the ramp's noise
-alone gives 0.44.
+[doc/model.md](doc/model.md). The loop bounds the time error of cmp1's white
+threshold noise, turns its flicker into a phase error that grows slowly, and
+leaves the ramp's noise, which cmp1 and the sample see alike, growing as the
+square root of N. So the stretch row model_jitter_growth (0.4 to 0.6) is
+missed at every corner, at 0.32 to 0.34 (clean-clone CI run of 0421162,
+model): the threshold noise alone gives 0.16 to 0.19, and the ramp's noise
+alone 0.44, under 0.5 because a record of 10,000 periods holds few
+independent spans at large N.
 
 ## Use
 

@@ -177,8 +177,10 @@ simulates this extracted core. The picture is drawn from the GDS by
   A B B A between dummies. The eight timing capacitor units form two rows,
   A B B A over B A A B, closed by the sampling capacitors and two dummy units,
   so both sides share one centroid. The two charging resistors are sixteen
-  interleaved segments with a dummy at each end. Extraction gives capa and
-  capb the same wiring capacitance (75.2 and 75.0 fF).
+  interleaved segments with a dummy at each end. Extraction gives the two
+  timing nets nearly the same wiring capacitance, 74.4 and 74.3 fF (the sum
+  of the extracted capacitors on each net, from the extraction of the
+  clean-clone CI run of 0421162).
 - Coupling. sum, ramp and each sampling capacitor's top plate rise in metal 3
   straight from their own transistor strips, with vss lines between sensitive
   tracks, because each coupling to the timing node or its held sample moves
@@ -186,7 +188,8 @@ simulates this extracted core. The picture is drawn from the GDS by
   every signal net together on 2e5a193, from the netlist that signoff
   extracts.
 - Area: 12,531 um2 (about 110 um by 114 um), signoff's figure
-  cedro_core.area_um2.
+  cedro_core.area_um2 of the drawn layout in the clean-clone CI run of
+  0cc5b8a.
 
 The timing units are 8.93 um, sized on the extracted core, which runs at
 7.999 MHz at tt in the core's own bench (`signoff sim signoff/cedro_core.toml
@@ -206,7 +209,9 @@ to a copy of the project, whose named row must then fail.
 | layout_open_unit | a track of the layout script stopped one column short, which leaves one unit of capa unconnected | LVS (signoff/cedro_core.toml) |
 
 The OTA fault also moves the model through the OTA deck's gain and offsets,
-by -0.75% in frequency at tt ([doc/model.md](doc/model.md)).
+by -0.75% in frequency at tt (model; the model bench on a copy of 64efc84
+with the patch applied, `signoff sim signoff/cedro.toml model --corner tt`,
+[doc/model.md](doc/model.md)).
 
 There is no synthesised logic, since the phase logic, the latch and the
 non-overlapping clocks are transistor-level gates, so there is no OpenROAD

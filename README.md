@@ -140,8 +140,10 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints. It ends with the wall and CPU
 time of each sign-off run, with its simulations, and their total. The
 clean-clone CI run of 0421162 took 26.4 minutes on 8 cores (`.ci/run` with an
-empty HOME), and its two sign-off runs 188.7 CPU minutes. That of 0cc5b8a,
-which gave the same figures, took 27.6 minutes and 195.0 CPU minutes.
+empty HOME), and its two sign-off runs 188.7 CPU minutes. Those of 0cc5b8a
+and cc5b4ea, which gave the same figures, took 27.6 and 24.2 minutes, and
+195.0 and 173.3 CPU minutes (the latter in a temporary folder without
+shared/ beside it, so signoff's lock check did not apply).
 
 ## Layout of the project
 

@@ -110,9 +110,21 @@ mismatch:
 # bench at tt that lies furthest from zero, outside CI (doc/supply_budget.rst). signoff numbers
 # the draws from 1, so the probe runs every draw up to the chosen one. A supply bench run that
 # misses its row still gives its figures, so its exit status is ignored.
+# CORNER=NAME splits it at one corner of benches/probe/probe.toml instead (tt, slow_cold,
+# fast_hot or a crossing), without mismatch, with the supply bench and the probe of that file,
+# into build/budget/NAME.
 BUDGET := build/budget
 BUDGET_JOBS ?= 2
 BUDGET_SUPPLIES := vdd=1.62,1.8,1.98
+CORNER ?=
+ifneq ($(CORNER),)
+supply_budget:
+	-signoff sim benches/probe/probe.toml supply --corner $(CORNER) --samples 0 -j $(BUDGET_JOBS) \
+	  --out $(BUDGET)/$(CORNER)/supply
+	signoff sim benches/probe/probe.toml supply_terms --corner $(CORNER) --samples 0 --at $(BUDGET_SUPPLIES) \
+	  -j $(BUDGET_JOBS) --out $(BUDGET)/$(CORNER)/probe
+	$(PYTHON) -m cedro_meas.terms report $(BUDGET)/$(CORNER)/probe $(BUDGET)/$(CORNER)/supply $(CORNER)
+else
 supply_budget:
 	-signoff sim signoff/cedro.toml supply --corner tt --samples 8 -j $(BUDGET_JOBS) --out $(BUDGET)/supply_tt
 	-signoff sim signoff/cedro.toml supply --corner fast_hot,slow_cold --samples 0 -j $(BUDGET_JOBS) --out $(BUDGET)/supply_corners
@@ -128,6 +140,7 @@ supply_budget:
 	sample=$$($(PYTHON) -m cedro_meas.terms worst $(BUDGET)/supply_tt tt); \
 	echo "tt, mismatch draw $$sample:"; $(PYTHON) -m cedro_meas.terms report $(BUDGET) $(BUDGET) tt $$sample || status=1; \
 	exit $$status
+endif
 
 # The datasheet's tables and curves and the README's results table, from a whole sign-off run of
 # signoff/cedro.toml, the crossings run and the temperature run. RUN, CROSSINGS_RUN and

@@ -34,8 +34,14 @@ xmt2 tail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 p
 * falls by a fifth for 9% of its gm.
 xm1a draina gatea tail tail sky130_fd_pr__pfet_01v8_lvt w=6.93 l=1.155 ad=2.01 as=2.01 pd=14.44 ps=14.44
 xm1b drainb gateb tail tail sky130_fd_pr__pfet_01v8_lvt w=6.93 l=1.155 ad=2.01 as=2.01 pd=14.44 ps=14.44
-xm2a draina mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b drainb mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The mirror runs at the gain devices' density (W/L 8 for one diode current against 24 for three),
+* so its diode sits 7 to 20 mV under stage1, and the offset that chopping leaves is +0.2 to +0.4 mV
+* and moves 0.05 mV or less with the supply. At w=8 l=4 the diode sat 67 to 100 mV above stage1,
+* and at fs, 85 C and 1.62 V, where the first stage's gain fell to 27 dB, the offset reached -3.3 mV
+* and moved 0.8 mV from 1.8 V. l=3 rather than the gain devices' l=2 keeps 1.1 dB more loop gain;
+* l=4 costs 4 degrees more phase margin and slows the settling after each chop edge.
+xm2a draina mirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 8, the gain devices' density
+xm2b drainb mirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ W/L 8, the gain devices' density
 
 * MIRROR CHOPPER
 * chop low: side a is the diode and side b drives the second stage
@@ -49,12 +55,12 @@ xsm4n draina chop stage1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xsm4p draina chopb stage1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-* With vint at 0.3 V the gain devices sit 0.3 V above vss. At the mirror's density (w=8 l=4) their vdsat
-* reached 0.19 V at fast_hot and the loop gain fell to 61.1 dB. At w=16 l=2 they run in weak inversion
-* with two thirds more gm for the same gate area. Their gate then sits 50 to 95 mV under the mirror diode,
-* which leaves a systematic input offset of -0.9 to -2.2 mV that chopping does not remove.
-* The offset's change with vdd now sets the sign of the oscillator's supply shift, so any change
-* here reruns the supply bench at tt and fast_hot.
+* With vint at 0.3 V the gain devices sit 0.3 V above vss. At w=8 l=4 their vdsat reached 0.19 V at
+* fast_hot and the loop gain fell to 61.1 dB. At w=16 l=2 they run in weak inversion with two thirds
+* more gm for the same gate area, and the mirror above now runs at their density. Longer gain devices
+* load stage1 and cost phase margin (47 degrees at fast_hot with w=24 l=3).
+* The offset that chopping leaves, and its change with vdd, reach the oscillator's supply shift, so
+* any change here reruns the supply bench at tt, fast_hot and the crossings.
 xm3a out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3b out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm3c out stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -207,7 +207,7 @@ to a copy of the project, whose named row must then fail.
 |---|---|---|
 | bias_startup_off | the gate of the bias start-up pull-up on vdd in place of vss | bias_startup (signoff/cedro.toml) |
 | watchdog_clear_inverted | the watchdog timer cleared by restart_n in place of restart | recover_dead (signoff/cedro.toml) |
-| ota_mirror_short | the OTA's first-stage mirror drawn at 0.15 um in place of 4 um | ota_gain (signoff/cedro.toml) |
+| ota_mirror_short | the OTA's first-stage mirror drawn at 0.15 um in place of 3 um | ota_gain (signoff/cedro.toml) |
 | layout_open_unit | a track of the layout script stopped one column short, which leaves one unit of capa unconnected | LVS (signoff/cedro_core.toml) |
 
 The OTA fault also moves the model through the OTA deck's gain and offsets,

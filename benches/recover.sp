@@ -14,13 +14,13 @@ vsupply vdd 0 {vdd}
 x1 vdd 0 clk 0 0 cedro
 .ic v(x1.vint)={rail*vdd} v(x1.sum)={0.4*vdd}
 .ic v(x1.xcore.capa)={dead*vdd} v(x1.ramp)={dead*vdd} v(x1.cmp)={dead*vdd}
-.ic v(x1.xlogic.slave_a)=0 v(x1.xlogic.master_a)={dead*vdd} v(x1.xlogic.timer)=0
+.ic v(x1.xlogic.state)={vdd} v(x1.xlogic.state_master)={dead*vdd} v(x1.xlogic.timer)=0
 
-* The dead start solves an operating point with these nodes held, so that
-* the bias, vth, cmp1's own nodes and the rest of the logic agree with them.
-* From uic those nodes start at 0, and cmp1 fell and rose again within the
-* first 35 ns, which toggled the latch without the watchdog.
-.csparam dead={dead}
+* Every start solves an operating point with these nodes held, so that the
+* bias, vth, cmp1's own nodes and the rest of the logic agree with them.
+* From uic those nodes start at 0: cmp1 fell and rose again within the first
+* 35 ns of the dead start, which toggled the latch without the watchdog, and
+* the start with vint at vdd stopped on a time step too small at 6 ps.
 
 * RESISTOR COPY
 vcopy copy_supply 0 {vdd}
@@ -38,11 +38,7 @@ save v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-if dead > 0.5
-  tran 50p 6.5u 0 0.5n
-else
-  tran 50p 6.5u 0 0.5n uic
-end
+tran 50p 6.5u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata recover.data v(vdd) v(clk) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.rsta) v(x1.rstb) v(x1.vint) i(vforce)

@@ -243,6 +243,18 @@ def edges_of(data, name, supply):
     return sorted([(t, 1) for t in rising] + [(t, 0) for t in falling])
 
 
+def first_ramp(time, reset, capacitor, supply, before):
+    """R Ct and start level of the last ramp that begins before a given time, fitted from its
+    reset's fall to the reset's next rise."""
+    half = 0.5 * supply
+    start = preceding(crossings(time, reset, half, "fall"), before)
+    rises = crossings(time, reset, half, "rise")
+    end = rises[rises > start][0] if np.any(rises > start) else time[-1]
+    part = (time > start) & (time < end)
+    tau, origin = ramp_fit(time[part], capacitor[part], supply, 0.1 * supply, 0.3 * supply)
+    return {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau))}
+
+
 def logic_measure(data, supply, stop):
     half = 0.5 * supply
     time = data["time"]
@@ -303,12 +315,8 @@ def logic_measure(data, supply, stop):
         raise MeasurementError("the chop state is the same in both transfers")
 
     # A first R Ct of each ramp, only to place the driven core's edges
-    ramp = {}
-    for side in ("a", "b"):
-        start = preceding(crossings(time, data[f"v(rst{side})"], half, "fall"), trips[-1])
-        part = (time > start) & (time < start + LOGIC_HALF)
-        tau, origin = ramp_fit(time[part], data[f"v(xcore.cap{side})"][part], supply, 0.1 * supply, 0.3 * supply)
-        ramp[side] = {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau))}
+    ramp = {side: first_ramp(time, data[f"v(rst{side})"], data[f"v(xcore.cap{side})"], supply, trips[-1])
+            for side in ("a", "b")}
 
     return {"t_track": float(np.mean(track["a"] + track["b"])),
             "t_skew": float(np.mean(skew["a"] + skew["b"])),

@@ -1077,3 +1077,81 @@ runs on one core, and the plateau start-up rows are listed before the
 shorter rows. The clean-clone CI run of 0421162 took 26.4 minutes and 188.7
 CPU minutes, and that of 0cc5b8a 27.6 minutes and 195.0 CPU minutes, close
 to the 200 allowed: the model bench's ngspice runs alone took 26.3 of them.
+
+Supply row missed at fs, 85 C, resistors low and capacitors high
+----------------------------------------------------------------
+
+A run outside CI on 4b1a81c gave +0.304% at 1.62 V in the supply bench at
+fs, 85 C, resistors low and capacitors high (design-review R36). The
+supply budget put most of it on sum against vref at the end of each
+transfer. The integrator's own bench at that point (``signoff sim
+benches/blocks/blocks.toml integrator --corner fs_hot_res_low_cap_high``,
+1.8 V) gave sum 2.57 mV below vref once settled, and only 0.34 to 0.37 mV
+more 30 ns after the chop edge and 0.07 mV more at 45 ns, so the error was
+the settled one and not the settling. The OTA bench there (``signoff sim
+benches/crossings/crossings.toml ota --corner fs_hot_res_low_cap_high --at
+vdd=1.62,1.8,1.98``) gave a residual input offset, the part that chopping
+leaves, of -3.39 mV at 1.62 V, -2.60 mV at 1.8 V and -2.24 mV at 1.98 V, with
+a loop gain of 62 to 65 dB. The first-stage mirror (w=8 l=4) ran at a third
+of the second-stage devices' current density, so its diode sat 67 to 100 mV
+above stage1, and where the first stage's gain fell at fs and 85 C that
+step came back to the input as an offset that moved with the supply.
+
+Fix: the mirror at the gain devices' density, w=24 l=3 (``circuits/cedro_ota.sp``).
+The same OTA bench gives +0.12, +0.11 and +0.11 mV at the three supplies,
+at a cost of 1.1 dB of loop gain (61.2 dB at 1.62 V against 60), and the
+integrator bench +0.16 mV settled, with 0.04 to 0.05 mV more at 30 ns. The
+loop gain at fast_hot falls from 66.15 to 64.8 dB, below the plan's 66 dB
+design target (ota bench at tt, slow_cold and fast_hot). A mirror at w=32
+l=4 gave 65.4 dB there but 59.1 degrees at fast_hot_low, and an input pair
+of the same gate area at l=1.5 gave 64.8 dB, since the gain at fast_hot is
+set at an end of vint's range. The target stays listed in
+``signoff/pending``.
+
+Gate-level phase logic: one slow edge of the state flip-flop
+-------------------------------------------------------------
+
+The first run of the whole sign-off with the gate-level phase logic
+(``signoff run signoff/cedro.toml``, uncommitted logic on 1b44e21) missed
+model_period at slow_cold by -21.1%. The state flip-flop's slave stage was
+drawn at the smallest widths and drives the seed device's gate and three
+buffers, so at slow_cold and 1.62 V state rose 3.4 ns after a trip and fell
+1.0 ns after one (logic block bench, ``trip_to_sample_a_ns`` and
+``trip_to_sample_b_ns``). The model bench's logic deck fitted a first R Ct
+of each ramp over a fixed 70 ns from the reset's fall, which with the late
+edge reached into the next reset and gave 354 ns in place of 151 ns. The
+driven core then ran at the wrong half period and its lag came out at
+-6.1 ns. The oscillator itself met every row.
+
+Fix: the state flip-flop's slave at wn=0.84 wp=2.5 (0.76 and 0.77 ns at
+slow_cold), and the fit ends at the reset's next rise
+(``first_ramp`` in ``cedro_meas/model_bench.py``, with a known-answer test).
+
+Watchdog with cmp stuck high: fire pulse shorter than the flip-flop needs
+-------------------------------------------------------------------------
+
+With cmp stuck high, the toggle is low only while fire is high, and the
+state flip-flop's master must take the new level within that pulse. After
+the slave above was widened, its larger gates slowed the master, and the
+logic block bench at slow_cold no longer toggled on the fire
+(``stuck_high_ok`` 0). The old widths passed with 0.3 ns to spare: the master
+flipped 2.4 ns into a 2.7 ns pulse (a copy of the bench's deck with the
+flip-flop's nodes saved).
+
+Fix: the retry delay at l=2.6 in place of 1.3, which widens the fire pulse
+to 6.2 ns at slow_cold against 2.8 ns that the master needs. The watchdog
+still fires once a timeout, 249 ns at slow_cold with cmp high.
+
+Recover bench: a start from uic stopped at 6 ps
+-----------------------------------------------
+
+With the gate-level phase logic, the recover bench's start with vint at vdd
+stopped on a time step too small 6 ps into the run (``signoff run
+signoff/cedro.toml``, row recover_vint at tt rail=1), because from uic
+every node that the deck does not set starts at 0 V with the supply already
+up. The dead start had already solved an operating point with its nodes held.
+
+Fix: all three starts solve that operating point first. On the same circuit
+(``signoff sim signoff/cedro.toml recover --corner tt``) vint from 0 settles
+in 0.52 us, from vdd in 1.17 us and the dead start in 0.85 us, against 0.86,
+1.02 and 0.85 us from uic with the logic before.

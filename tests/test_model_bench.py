@@ -96,3 +96,18 @@ def test_values_and_verdict(tmp_path):
     path.write_text("row,where\nsupply_shift,tt\n")
     with pytest.raises(MeasurementError):
         read_values(path)
+
+
+def test_first_ramp_ends_at_its_reset():
+    # A ramp of 150 ns from 0 V that starts at 10 ns and is reset at 70 ns, after it has passed
+    # 0.3 vdd, within the 70 ns that a trip of the logic deck lasts; the fit must not reach
+    # into the reset.
+    supply, tau = 1.62, 150e-9
+    time = np.linspace(0, 120e-9, 12001)
+    reset = np.where((time > 10e-9) & (time < 70e-9), 0.0, supply)
+    ramp = supply * (1 - np.exp(-(time - 10e-9) / tau))
+    fall = np.clip(1 - (time - 70e-9) / 2e-9, 0, 1)
+    capacitor = np.where(time < 10e-9, 0.0, np.where(time < 70e-9, ramp, ramp * fall))
+    result = model_bench.first_ramp(time, reset, capacitor, supply, 100e-9)
+    assert result["tau"] == pytest.approx(tau, rel=1e-3)
+    assert abs(result["v0"]) < 1e-3

@@ -87,7 +87,10 @@ let mux_gap_a_ns = (sela_fall - rsta_rise) * 1e9
 let sel_gap_a_ps = (selb_rise - sela_fall) * 1e12
 let chop_after_sel_a_ps = (chop_fall - sela_fall) * 1e12
 let xa_after_chop_ps = (xa_rise - chop_fall) * 1e12
-print skew_a_ps rst_gap_a_ps mux_gap_a_ns sel_gap_a_ps chop_after_sel_a_ps xa_after_chop_ps
+let from_trip = rstb_fall - 10n
+meas tran trip_a when v(cmp)=half rise=1 from=$&from_trip
+let trip_to_sample_a_ns = (tra_fall - trip_a) * 1e9
+print skew_a_ps rst_gap_a_ps mux_gap_a_ns sel_gap_a_ps chop_after_sel_a_ps xa_after_chop_ps trip_to_sample_a_ns
 
 * SAMPLING EDGE AT Q RISING
 let from_b = rstb_fall + 20n
@@ -104,7 +107,10 @@ let rst_gap_b_ps = (rstb_rise - rsta_fall) * 1e12
 let mux_gap_b_ns = (selb_fall - rstb_rise) * 1e9
 let sel_gap_b_ps = (sela_rise - selb_fall) * 1e12
 let xb_after_chop_ps = (xb_rise - chop_rise) * 1e12
-print skew_b_ps rst_gap_b_ps mux_gap_b_ns sel_gap_b_ps xb_after_chop_ps
+let from_trip = rsta_fall - 10n
+meas tran trip_b when v(cmp)=half rise=1 from=$&from_trip
+let trip_to_sample_b_ns = (trb_fall - trip_b) * 1e9
+print skew_b_ps rst_gap_b_ps mux_gap_b_ns sel_gap_b_ps xb_after_chop_ps trip_to_sample_b_ns
 let rst_gap_ps = rst_gap_a_ps
 if rst_gap_b_ps lt rst_gap_ps
   let rst_gap_ps = rst_gap_b_ps

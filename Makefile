@@ -3,17 +3,26 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/cedro.toml signoff/cedro_core.toml
 SIM := build/osc_tt
 
-.PHONY: sim test pytest model_test signoff blocks crossings model_crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
+.PHONY: packages sim test pytest model_test signoff blocks crossings model_crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
 
 # The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
 # waveform, so the plot is drawn before the exit status is passed on.
-sim: layout
+# The Python packages that the measurement code, its tests and the plots import, from PyPI,
+# installed only where one is missing. Where pip refuses to touch the system's Python, the
+# second line asks it to anyway.
+PACKAGES := numpy pytest matplotlib
+packages:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages $(PACKAGES)
+
+sim: packages layout
 	signoff sim signoff/cedro.toml osc --corner tt --out $(SIM); status=$$?; \
 	$(PYTHON) -m cedro_meas.plot $(SIM)/spec/osc/tt/osc.data $(SIM).png && exit $$status
 
-test: pytest model_test signoff
+test: packages pytest model_test signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 # The real-number model's testbenches, cedro_tb in Icarus and Verilator on both cases and the reset test in Icarus
@@ -148,6 +157,6 @@ endif
 RUN ?= a sign-off run of signoff/cedro.toml
 CROSSINGS_RUN ?= make crossings
 TEMPERATURE_RUN ?= make temperature
-datasheet:
+datasheet: packages
 	$(PYTHON) -m cedro_meas.datasheet build/signoff/cedro "$(RUN)" --crossings build/crossings \
 	  --crossings-name "$(CROSSINGS_RUN)" --temperature build/temperature --temperature-name "$(TEMPERATURE_RUN)"

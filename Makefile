@@ -101,10 +101,12 @@ blocks:
 temperature: layout
 	signoff sim benches/temperature/temperature.toml osc -j $(JOBS) --out build/temperature
 
-# Block benches, the supply bench and the osc bench at the corner crossings, outside CI. The figures are
-# recorded in doc/crossings.rst.
+# Block benches, the supply bench and the osc bench at the corner crossings, outside CI, and the
+# logic bench again at both ends of the supply, where the supply bench's plateaus take the logic.
+# The figures are recorded in doc/crossings.rst.
 crossings:
 	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply osc -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings/crossings.toml logic --at vdd=1.62,1.98 -j $(JOBS) --out build/crossings_logic
 
 # The model bench at the corner crossings, outside CI, about 8 CPU minutes a crossing. The figures
 # are recorded in doc/crossings.rst.

@@ -57,20 +57,23 @@ xpb2 y b2 t vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 * Master transparent while clk is low, slave while it is high. Clocked inverters, with the clock
 * devices next to the output, cannot race through on a clock overlap, because during one only
 * pull-ups or only pull-downs conduct. Each storage node keeps its level through a long-channel
-* inverter that the clocked inverter overrides by about five to one.
-.subckt cedro_dff d clk clk_n master master_n q q_n vdd vss wn=0.42 wp=0.84
-xmaster_p1 mp d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmaster_p2 master_n clk mp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* inverter that the clocked inverter must override. With l=1 keepers and 0.84 um pull-ups, the
+* keeper's nfet held the master at 0.5 V at sf, 0 C and 1.62 V, and the flip-flop stopped. With
+* l=3 keepers and 1.68 um pull-ups the clocked stage keeps 50 uA or more in hand at ss, sf and
+* fs from -40 to 0 C and at ff and 85 C, in both directions.
+.subckt cedro_dff d clk clk_n master master_n q q_n vdd vss wn=0.42 wp=1.68
+xmaster_p1 mp d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmaster_p2 master_n clk mp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmaster_n2 master_n clk_n mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmaster_n1 mn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmaster_fwd master_n master vdd vss cedro_inv
-xmaster_keep master master_n vdd vss cedro_inv wn=0.42 wp=0.42 l=1
+xmaster_keep master master_n vdd vss cedro_inv wn=0.42 wp=0.42 l=3
 xslave_p1 sp master_n vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xslave_p2 q clk_n sp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xslave_n2 q clk sn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xslave_n1 sn master_n vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xslave_fwd q q_n vdd vss cedro_inv wn=0.84 wp=1.68
-xslave_keep q_n q vdd vss cedro_inv wn=0.42 wp=0.42 l=1
+xslave_keep q_n q vdd vss cedro_inv wn=0.42 wp=0.42 l=3
 .ends cedro_dff
 
 .subckt cedro_logic vdd vss cmp window hold pbias rsta rstb sela selb tra trb xa xb chop clk
@@ -171,8 +174,8 @@ xfire_inv fire_n fire vdd vss cedro_inv
 xfire_snap timer fire_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a tenth of the clearing device
 * The timer also clears itself a few nanoseconds after it fires, so a pulse lost while the supply
 * is still rising is sent again one timeout later. With cmp stuck high the fire pulse is the
-* toggle's low time, in which the state flip-flop's master must flip: at slow_cold it needs
-* 2.8 ns, and l=1.3 here gave only 2.7 ns, against 6.2 ns at l=2.6.
+* toggle's low time, in which the state flip-flop's master must flip: at slow_cold it flips
+* 0.4 ns into a 6.3 ns pulse. l=1.3 here gave 2.7 ns, which an earlier master needed whole.
 xfire_retry1 fire fire_retry_mid vdd vss cedro_inv wp=0.42 l=2.6
 xfire_retry2 fire_retry_mid fire_retry vdd vss cedro_inv wp=0.42 l=2.6
 xtimer_retry timer fire_retry vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

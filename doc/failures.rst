@@ -1127,20 +1127,31 @@ Fix: the state flip-flop's slave at wn=0.84 wp=2.5 (0.76 and 0.77 ns at
 slow_cold), and the fit ends at the reset's next rise
 (``first_ramp`` in ``cedro_meas/model_bench.py``, with a known-answer test).
 
-Watchdog with cmp stuck high: fire pulse shorter than the flip-flop needs
--------------------------------------------------------------------------
+Flip-flop keepers too strong at sf, 0 C and 1.62 V
+---------------------------------------------------
 
 With cmp stuck high, the toggle is low only while fire is high, and the
-state flip-flop's master must take the new level within that pulse. After
-the slave above was widened, its larger gates slowed the master, and the
-logic block bench at slow_cold no longer toggled on the fire
-(``stuck_high_ok`` 0). The old widths passed with 0.3 ns to spare: the master
-flipped 2.4 ns into a 2.7 ns pulse (a copy of the bench's deck with the
-flip-flop's nodes saved).
+state flip-flop's master must flip within that pulse. After the slave above
+was widened, the logic block bench at slow_cold no longer toggled on the
+fire (``stuck_high_ok`` 0): the master flipped 2.4 ns into a 2.7 ns pulse
+before, and later than the pulse after (a copy of the bench's deck with the
+flip-flop's nodes saved). The retry delay went from l=1.3 to l=2.6, for a
+6.2 ns pulse. ``make crossings`` on 7c0fa10 then found no clock at 1.62 V in
+the supply bench at sf and 0 C with both passive sets: a toggle was lost as
+the supply stepped down, and the watchdog's fires no longer flipped the
+state. The logic bench at sf_cold_passives_low and 1.62 V (``signoff sim
+benches/crossings/crossings.toml logic --corner sf_cold_passives_low --at
+vdd=1.62``) stopped after three toggles. Each storage node's keeper, an l=1
+inverter, held the master at 0.5 V against its two series 0.84 um pull-ups:
+a DC sweep of the master alone shows the stall at sf and at ss from -40 to
+0 C. The slow master was the same fight, not the pulse.
 
-Fix: the retry delay at l=2.6 in place of 1.3, which widens the fire pulse
-to 6.2 ns at slow_cold against 2.8 ns that the master needs. The watchdog
-still fires once a timeout, 249 ns at slow_cold with cmp high.
+Fix: keepers at l=3 and the master's pull-ups at 1.68 um, which leaves 50 uA
+or more of drive in hand in both directions at ss, sf and fs from -40 to
+0 C and at ff and 85 C (the same DC sweep). The master now flips 0.4 ns into
+the fire pulse at slow_cold, and the logic bench meets every figure at sf
+and fs, 0 and 85 C, at 1.62 V. ``make crossings`` also runs the logic bench
+at 1.62 and 1.98 V at every crossing.
 
 Recover bench: a start from uic stopped at 6 ps
 -----------------------------------------------

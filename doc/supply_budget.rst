@@ -547,6 +547,96 @@ turn-off. Its channel charge follows the threshold of the lvt device, while
 the MIM pair that returns it is a fixed part of vdd, so it is under-cancelled
 at fast_hot and over-cancelled at slow_cold.
 
+Hot fs point (design-review R36)
+--------------------------------
+
+A run outside CI on 4b1a81c gave +0.304% at 1.62 V and -0.100% at 1.98 V at
+fs, 85 C, resistors low and capacitors high, and the probe there put +0.207%
+of the +0.308% on the integrator's input error at the end of each transfer
+(+0.035% at fs and 27 C). The held sample sat 3.42 mV below 0.4 vdd at
+1.8 V and 4.57 mV below at 1.62 V. The integrator's own bench at that point
+traced it to the OTA's residual offset, not to its settling
+(``doc/failures.rst``, "Supply row missed at fs, 85 C"). With the first-stage
+mirror at the gain devices' density and the gate-level phase logic (7c0fa10,
+schematic, extracted core), ``make supply_budget
+CORNER=fs_hot_res_low_cap_high``, which runs the supply bench and the probe
+of ``benches/probe/probe.toml`` at that corner, gives in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 1.62 V
+     - error
+     - 1.98 V
+     - error
+   * - Skew between the reset switch and the track switch turning off
+     - -0.005
+     - 0.000
+     - +0.003
+     - 0.000
+   * - Track switch lag (Ron Cs)
+     - -0.077
+     - 0.000
+     - +0.039
+     - 0.000
+   * - Track switch turn-off
+     - -0.006
+     - 0.000
+     - +0.013
+     - 0.001
+   * - Ramp start
+     - +0.052
+     - 0.001
+     - -0.055
+     - 0.000
+   * - R Ct with the supply and the swing
+     - +0.028
+     - 0.001
+     - +0.016
+     - 0.001
+   * - Integrator input error at the end of each transfer
+     - -0.023
+     - 0.000
+     - +0.017
+     - 0.000
+   * - Charge onto sum
+     - +0.026
+     - 0.002
+     - +0.005
+     - 0.002
+   * - vref away from 0.4 vdd
+     - +0.003
+     - 0.000
+     - +0.009
+     - 0.000
+   * - Total of the terms
+     - -0.001
+     - 0.003
+     - +0.047
+     - 0.002
+   * - Change of the mean half period
+     - -0.001
+     -
+     - +0.047
+     -
+   * - Measured from clk
+     - -0.001
+     -
+     - +0.046
+     -
+   * - Supply bench
+     - -0.000
+     -
+     - +0.046
+     -
+
+The integrator's term fell from +0.207% to -0.023% at 1.62 V, and the
+supply bench there reads -0.000% and +0.046% at 8.092 MHz. The held sample
+now sits +0.25, +0.31 and +0.15 mV from 0.4 vdd at 1.62, 1.8 and 1.98 V,
+against 4.57 and 3.42 mV below it at 1.62 and 1.8 V before.
+The whole target took 274 s and 5.9 CPU minutes with ``BUDGET_JOBS=2``.
+
 Mismatch
 --------
 

@@ -105,8 +105,10 @@ temperature: layout
 # logic bench again at both ends of the supply, where the supply bench's plateaus take the logic.
 # The figures are recorded in doc/crossings.rst.
 crossings:
-	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply osc -j $(JOBS) --out build/crossings
-	signoff sim benches/crossings/crossings.toml logic --at vdd=1.62,1.98 -j $(JOBS) --out build/crossings_logic
+	status=0; \
+	signoff sim benches/crossings/crossings.toml logic cmp window ota bias supply osc -j $(JOBS) --out build/crossings || status=1; \
+	signoff sim benches/crossings/crossings.toml logic --at vdd=1.62,1.98 -j $(JOBS) --out build/crossings_logic || status=1; \
+	exit $$status
 
 # The model bench at the corner crossings, outside CI, about 8 CPU minutes a crossing. The figures
 # are recorded in doc/crossings.rst.

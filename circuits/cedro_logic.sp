@@ -22,6 +22,17 @@ xpb s2 b s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpa y a s2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cedro_nor3
 
+.subckt cedro_nor4 a b c d y vdd vss wn=0.42 wp=3.36
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnd y d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xpd s1 d vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc s2 c s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb s3 b s2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa y a s3 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends cedro_nor4
+
 * y = not((a or b) and c), with a next to the output in both networks
 .subckt cedro_oai21 a b c y vdd vss wn=1 wp=2
 xna s a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -116,12 +127,14 @@ xtrb_gate qn idle_b xb_late_n trb_n vdd vss cedro_oai21
 xtrb_buf trb_n trb vdd vss cedro_inv wn=1.5 wp=3
 
 * TRANSFER SWITCHES
-* A transfer opens once chop has moved, several nanoseconds after its track switch fell, and
-* closes when its side is marked idle. The track switch closes again only after the transfer
-* switch has opened.
-xxa_gate q chop idle_a xa vdd vss cedro_nor3
+* A transfer opens once its track switch is off and chop has moved, and closes at the next
+* toggle or when its side is marked idle. The track switch closes again only after the transfer
+* switch has opened. The gate reads tra itself as well as q: with q alone, two toggles 4 ns apart
+* found chop not yet moved from the toggle before, and xa rose as tra fell (logic bench at sf,
+* 0 C, 1.62 V).
+xxa_gate tra q chop idle_a xa vdd vss cedro_nor4
 xxa_delay xa xa_late_n vdd vss cedro_inv wp=0.42 l=1
-xxb_gate qn chop_n idle_b xb vdd vss cedro_nor3
+xxb_gate trb qn chop_n idle_b xb vdd vss cedro_nor4
 xxb_delay xb xb_late_n vdd vss cedro_inv wp=0.42 l=1
 
 * TRANSFER DONE

@@ -1153,6 +1153,27 @@ the fire pulse at slow_cold, and the logic bench meets every figure at sf
 and fs, 0 and 85 C, at 1.62 V. ``make crossings`` also runs the logic bench
 at 1.62 and 1.98 V at every crossing.
 
+Transfer switch on while its track switch turned off
+----------------------------------------------------
+
+The logic bench at 1.62 and 1.98 V at every crossing (``signoff sim
+benches/crossings/crossings.toml logic --at vdd=1.62,1.98`` on 46c7b10)
+missed no_overlap_a at sf, 0 and 85 C with the passives high and 1.62 V,
+and at ss, 85 C, passives low and 1.98 V. There the bench's first trip after
+cmp was stuck high came 4 ns after a watchdog toggle. xa was NOR3(q, chop,
+idle_a): chop had not yet moved for the toggle before, so xa rose as soon as
+q fell, at the same time as tra fell, and both were on for about 0.2 ns.
+The gate's break-before-make rested on chop's delay, which two close toggles
+take away. Reading tra in place of q broke the early-window row instead,
+because a toggle then ended an open transfer only when chop moved, later
+than the bench's 4 ns.
+
+Fix: xa = NOR4(tra, q, chop, idle_a), and the same for xb. The transfer waits
+for its own track switch to be off, and a toggle still ends it at once. The
+logic bench meets every row at every crossing at 1.62, 1.8 and 1.98 V. The
+logic holds 192 transistors, counted through its gate subcircuits; the
+message of 7c0fa10 gave 171, a miscount (188 there).
+
 Recover bench: a start from uic stopped at 6 ps
 -----------------------------------------------
 

@@ -48,9 +48,9 @@ subcircuit on the sky130A PDK, with no behavioural or ideal element in
 
 ## Phase logic
 
-`circuits/cedro_logic.sp` is built from seven gate subcircuits (inverter,
-NOR2, NOR3, OAI21, AOI21, AOI22 and a C2MOS flip-flop), 171 transistors in
-all.
+`circuits/cedro_logic.sp` is built from eight gate subcircuits (inverter,
+NOR2, NOR3, NOR4, OAI21, AOI21, AOI22 and a C2MOS flip-flop), 192
+transistors in all.
 
 ```
  cmp --+                               +--> q, qd, qm  (delayed copies)
@@ -58,7 +58,7 @@ all.
  fire -+                (T, seeded high at power-up)
 
  q, qd    --> rstb = q.qd          qn, qdn --> rsta = qn.qdn
- q, xa     --> tra, xa = q'.chop'.idle_a'      (and the same for trb, xb)
+ q, xa     --> tra, xa = tra'.q'.chop'.idle_a'  (and the same for trb, xb)
  qm, chop  --> sela, selb, chop    each select waits for the other's delayed copy
  window    --> window FF (takes q) --> idle_a, idle_b, busy --> hold release
  q, qm     --> restart = q xor qm --> watchdog timer (about 220 ns) --> fire
@@ -73,8 +73,9 @@ all.
   matched in all four paths. A reset rises one delay (qd) after its side's
   track switch has opened, 0.94 ns at tt in the logic block bench
   (`signoff sim benches/blocks/blocks.toml logic --corner tt`).
-- Transfers: xa opens once q is low and chop has moved, and ends when side a
-  is marked idle. tra closes again only after xa has fallen.
+- Transfers: xa opens once tra is off, q is low and chop has moved, and
+  ends at the next toggle or when side a is marked idle. tra closes again
+  only after xa has fallen.
 - Done flags: a second flip-flop takes q at each rising window edge, when
   cmp2 sees the new ramp cross vlow. The side in reset is then idle. An edge,
   not the window level, marks it, because the window stays high from the old
@@ -284,7 +285,7 @@ flow.
 - CPU time. The osc bench runs 9 us of the whole oscillator with KLU, the
   0.5 ns maximum step and trtol=1, because longer steps lost toggles
   (`doc/failures.rst`). ngspice evaluates every MOS device at each Newton
-  step, and the phase logic holds 171 of them (280 up to 4b1a81c).
+  step, and the phase logic holds 192 of them (280 up to 4b1a81c).
 - The 1 ms ramp of `make ramp_1ms` has not been run to its end. Its deck cut
   to 1 us and to 5 us (`benches/ramp_1ms/ramp_1ms.sp` with only the tran line
   changed, at tt, on a loaded machine) ran 11.6 simulated us per CPU minute

@@ -1,7 +1,8 @@
 * SUPPLY AND TEST PINS
 vsupply vdd 0 pwl(0 0 1u {vdd})
-* The hold at 5.2 us and the end at 9 us leave room for 24 running and 21 held
-* periods at slow_cold (156 ns and 171 ns).
+* The hold at 5.2 us leaves room for 24 running periods at slow_cold (154 ns),
+* and the end at 7.8 us for 3 settling and 8 measured held ones (170 ns) with
+* 0.6 us to spare, and 0.4 us at the slowest crossing (184 ns held).
 vhold hold_source 0 pwl(0 0 5.2u 0 5.2002u {vdd})
 rhold hold_source hold 1k
 x1 vdd 0 clk hold 0 cedro
@@ -28,7 +29,7 @@ save v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint
 * Looser truncation control or a longer step let ngspice step across latch
 * transitions and lose toggles.
 option trtol=1
-tran 50p 9u 0 0.5n
+tran 50p 7.8u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.data v(vdd) v(clk) v(hold) v(x1.xcore.capa) v(x1.xcore.capb) v(x1.vth) v(x1.vint) v(x1.rsta) v(x1.rstb) v(x1.vref) v(x1.xa) v(x1.xb) i(vsupply) i(vforce)

@@ -15,6 +15,10 @@ RATIO = 0.4
 SETTLE_PERIODS = 12
 MEASURE_PERIODS = 12
 HELD_SETTLE_PERIODS = 8
+# In hold vth steps to 0.4 vdd at once, and the held period is settled within a period and
+# spreads by about 0.01 ns, so the osc bench reads fewer held periods than running ones.
+OSC_HELD_SETTLE_PERIODS = 3
+OSC_HELD_PERIODS = 8
 SUPPLY_MEASURE_PERIODS = 8
 RELEASE_HELD_PERIODS = 4
 RELEASE_STEP_PERIODS = 8
@@ -231,7 +235,7 @@ def osc():
 
     nominal = np.median(np.diff(edges[edges > powered]))
     running = window(edges, powered + SETTLE_PERIODS * nominal, held, MEASURE_PERIODS, "running")
-    holding = window(edges, held + HELD_SETTLE_PERIODS * nominal, time[-1], MEASURE_PERIODS, "held")
+    holding = window(edges, held + OSC_HELD_SETTLE_PERIODS * nominal, time[-1], OSC_HELD_PERIODS, "held")
 
     period = float(np.mean(periods(running)))
     period_held = float(np.mean(periods(holding)))

@@ -282,7 +282,7 @@ flow.
   small-signal runs at five levels from 0 to 0.4 vdd
   (`benches/timing_copy.inc`). The held equation adds twice cmp1's delay,
   measured on the same copy with a ramp at the nominal slope.
-- CPU time. The osc bench runs 9 us of the whole oscillator with KLU, the
+- CPU time. The osc bench runs 7.8 us of the whole oscillator with KLU, the
   0.5 ns maximum step and trtol=1, because longer steps lost toggles
   (`doc/failures.rst`). ngspice evaluates every MOS device at each Newton
   step, and the phase logic holds 192 of them (280 up to 4b1a81c).

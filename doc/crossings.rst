@@ -1,10 +1,13 @@
 Corner crossings
 ================
 
-Each block bench runs once at the crossings that the supply and temperature
-ranges allow, outside CI, from ``benches/crossings/crossings.toml``. The
-slow process runs at 1.62 V and the fast one at 1.98 V, except where a
-crossing names its supply.
+Each block bench, the supply bench and the osc bench run once at the
+crossings that the supply and temperature ranges allow, outside CI, from
+``benches/crossings/crossings.toml``. The slow process runs at 1.62 V and the
+fast one at 1.98 V, and sf and fs at 1.8 V. The supply bench sweeps its own
+supply at every crossing, and ``make crossings`` runs the logic bench a
+second time at 1.62 and 1.98 V, because the supply bench's plateaus take the
+phase logic to both ends.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +32,23 @@ crossing names its supply.
      - 1.8 V
      - 27 C
      - typical
+   * - sf_cold_passives_low, sf_cold_passives_high, sf_hot_passives_low,
+       sf_hot_passives_high
+     - sf
+     - 1.8 V
+     - 0 C, 85 C
+     - low, high
+   * - fs_cold_passives_low, fs_cold_passives_high, fs_hot_passives_low,
+       fs_hot_passives_high
+     - fs
+     - 1.8 V
+     - 0 C, 85 C
+     - low, high
+   * - fs_hot_res_low_cap_high
+     - fs
+     - 1.8 V
+     - 85 C
+     - resistors low, capacitors high (design-review R36)
    * - slow_passives_low_cold, slow_passives_low_hot
      - ss
      - 1.62 V
@@ -40,17 +60,20 @@ crossing names its supply.
      - 0 C, 85 C
      - high
 
+The nine sf and fs crossings at 0 and 85 C came with design-review R36.
+
 Block benches
 -------------
 
-Every bench of the configuration ran at all eight crossings with the extracted
-timing core, on the circuit of main at 81c9f3e, with the narrow reset switch
-of design-review R21 and the cascoded bias (``make crossings JOBS=3``, which
-runs ``signoff sim benches/crossings/crossings.toml logic cmp window ota bias
-supply osc``). The OTA was resized after that run, and its bench ran again
-on 4e04098 (``signoff sim benches/crossings/crossings.toml ota supply osc -j
-3``). The supply and osc benches ran last on 08cffe4 (below). The worst of
-the eight is given, from the latest run of each bench.
+Every bench ran at all seventeen crossings on d80a903, the gate-level phase
+logic with the OTA mirror of design-review R36, with the extracted timing
+core (``make crossings JOBS=4``, that is ``signoff sim
+benches/crossings/crossings.toml logic cmp window ota bias supply osc -j 4
+--out build/crossings`` and ``signoff sim benches/crossings/crossings.toml
+logic --at vdd=1.62,1.98 -j 4 --out build/crossings_logic``). It took 24.8
+minutes and 96 CPU minutes beside a sign-off run of ``signoff/cedro.toml``.
+The worst of the seventeen is given, and for the logic the worst of the 51
+points at three supplies.
 
 .. list-table::
    :header-rows: 1
@@ -61,155 +84,195 @@ the eight is given, from the latest run of each bench.
      - Where
    * - Track switch against reset switch edge, A to B and B to A
      - within 100 ps
-     - -6 ps, -5 ps
-     - fast_passives_high_cold, fs
+     - -4 ps, -4 ps
+     - sf_hot_passives_low at 1.98 V, fs at 1.62 V
    * - Toggle to the reset of the capacitor that ended
      - at least 300 ps
-     - 588 ps
+     - 730 ps
      - fast_passives_high_cold
    * - Reset to the multiplexer leaving that capacitor
      - at least 1 ns
-     - 1.2 ns
+     - 1.107 ns
      - fast_passives_high_cold
    * - Overlaps of track and transfer switches, and of the selects
      - none
      - none
-     - every crossing
+     - every point
    * - A toggle ends an open transfer window, hold blocks the transfers, the
        watchdog toggles with cmp1 stuck high
      - correct
      - correct
-     - every crossing
+     - every point
    * - cmp1 delay at the ramp's slope
      - at most 8 ns
      - 4.14 ns
      - slow_hot
-   * - cmp2 catches a 12 ns crossing of vlow, and a ramp restarting from 0.1 vdd
+   * - cmp2 catches a 12 ns crossing of vlow
+     - caught
+     - missed at 3
+     - fs_hot_passives_low, fs_hot_passives_high, fs_hot_res_low_cap_high
+   * - cmp2 falls and rises again on a ramp restarting from 0.1 vdd
      - caught
      - caught
      - every crossing
    * - OTA loop gain
      - at least 60 dB
-     - 64.3 dB
+     - 62.96 dB
      - fast_hot_low
    * - OTA phase margin
      - at least 50 degrees
-     - 61.9 degrees
+     - 58.7 degrees
      - slow_passives_low_hot
    * - Bias start-up, 10 us and 1 ms ramps
      - at most 5 us
      - 0 us
      - every crossing
 
-The former OTA missed its gain at ff, 1.62 V and 85 C with the passives low
-(57.3 dB on 81c9f3e), because its lvt load left saturation with 0.32 V across
-it. The resized OTA (``doc/failures.rst``, "OTA output stage out of
-saturation near the rails") gives 64.3 dB there and 65.8 to 68.1 dB at the
-other seven crossings. The thirteen corners of
-``benches/blocks/crossings_ota.toml`` give 64.3 to 68.3 dB and at least
-61.6 degrees.
+Misses and design targets:
 
-The bias start-up missed on e5f4ee4 at fast_passives_high_cold after the 1 ms
-ramp (7.14 us), because the bias current followed the supply by more than 5%
-between 1.62 and 1.98 V and the bench compares it with a copy at the final
-supply. With an lvt cascode under every nfet of the beta multiplier and its
-output branch, the current moves by 1.3% or less over the supply range at
-every crossing (``doc/failures.rst``), and both ramps give 0 us everywhere.
+* cmp2 misses window_pulse at fs and 85 C with either passive set and at the
+  R36 point: its delay there is 13.8 ns (9.3 ns at fs and 27 C, 4.1 to 7.5 ns
+  at the other crossings), longer than the 12 ns crossing. A second-stage
+  nfet at l=0.3 made it 16.8 ns and one at w=1 made fs at 27 C 14.9 ns, so
+  both were dropped. The oscillator meets every figure at those crossings
+  (below). Listed in ``signoff/pending`` as window_pulse_fs_hot.
+* The OTA's phase margin, 58.7 degrees at slow_passives_low_hot, is under
+  the plan's 60 degree design target (61.9 degrees with the mirror before
+  R36), and its gain at fast_hot under the 66 dB target; both rows hold.
+  Listed as ota_targets.
+* The first run of the logic bench at both supply ends, on 46c7b10, missed
+  no_overlap_a at three points, and the supply bench on 7c0fa10 found no clock
+  at 1.62 V at sf and 0 C. Both are mended (``doc/failures.rst``, "Flip-flop
+  keepers too strong at sf, 0 C and 1.62 V" and "Transfer switch on while its
+  track switch turned off").
 
 Whole oscillator
 ----------------
 
-The supply bench and the osc bench ran at the eight crossings on 08cffe4,
-with the resized OTA, the 1.36 um tran cancellation capacitor and the
-extracted core (``signoff sim benches/crossings/crossings.toml supply osc -j
-2``). Every crossing meets the supply row and the 0.20% design target, and
-the running period lies within the 1% design target of the period equation.
-The window margin is the shortest time from a transfer switch opening to the
-end of its ramp (design-review R11, at least 5 ns).
+The supply bench and the osc bench ran at the seventeen crossings in the same
+run. Every crossing meets the supply row and the 0.20% design target: the
+widest shift is -0.141% at slow_passives_low_cold, and the R36 point gives
++0.003% and +0.047%, where 4b1a81c gave +0.304% and -0.100%. The window
+margin is the shortest time from a transfer switch opening to the end of its
+ramp (design-review R11, at least 5 ns). The equation column is the osc
+bench's running period against 2 R Ct ln(1/(1 - 0.4)), with R and Ct from the
+bench's copies, at the crossing's own supply.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Frequency at 1.8 V
-     - Shift at 1.62 V
-     - Shift at 1.98 V
-     - Against the equation
+     - Supply shift, least and greatest
+     - Running period against the equation
      - Window margin
    * - slow_hot
-     - 6.213 MHz
-     - +0.034%
-     - -0.015%
-     - -0.866%
-     - 37.5 ns
+     - 6.187 MHz
+     - -0.047%, +0.023%
+     - -0.35%
+     - 37.9 ns
    * - fast_hot_low
-     - 9.939 MHz
-     - +0.062%
-     - -0.008%
-     - +0.548%
-     - 20.6 ns
+     - 9.889 MHz
+     - -0.091%, +0.074%
+     - +1.21%
+     - 20.9 ns
    * - sf
-     - 8.010 MHz
-     - -0.035%
-     - +0.038%
-     - +0.416%
-     - 30.0 ns
+     - 7.984 MHz
+     - -0.091%, +0.053%
+     - +0.75%
+     - 30.3 ns
    * - fs
-     - 7.969 MHz
-     - +0.103%
-     - -0.015%
-     - -0.218%
-     - 24.7 ns
+     - 7.936 MHz
+     - -0.033%, +0.027%
+     - +0.20%
+     - 25.0 ns
+   * - sf_cold_passives_low
+     - 10.601 MHz
+     - -0.132%, +0.074%
+     - +1.36%
+     - 22.4 ns
+   * - sf_cold_passives_high
+     - 6.384 MHz
+     - -0.075%, +0.037%
+     - +0.16%
+     - 38.2 ns
+   * - sf_hot_passives_low
+     - 10.109 MHz
+     - -0.100%, +0.083%
+     - +1.40%
+     - 23.7 ns
+   * - sf_hot_passives_high
+     - 6.092 MHz
+     - -0.074%, +0.043%
+     - +0.22%
+     - 40.4 ns
+   * - fs_cold_passives_low
+     - 10.535 MHz
+     - -0.041%, +0.020%
+     - +0.81%
+     - 19.8 ns
+   * - fs_cold_passives_high
+     - 6.353 MHz
+     - -0.037%, +0.015%
+     - -0.31%
+     - 33.7 ns
+   * - fs_hot_passives_low
+     - 10.032 MHz
+     - -0.003%, +0.072%
+     - +0.80%
+     - 16.3 ns
+   * - fs_hot_passives_high
+     - 6.057 MHz
+     - -0.030%, +0.070%
+     - -0.35%
+     - 27.6 ns
+   * - fs_hot_res_low_cap_high
+     - 8.092 MHz
+     - +0.003%, +0.047%
+     - -0.54%
+     - 20.6 ns
    * - slow_passives_low_cold
-     - 10.800 MHz
-     - +0.110%
-     - +0.002%
-     - +0.270%
-     - 20.8 ns
+     - 10.761 MHz
+     - -0.141%, +0.054%
+     - +0.87%
+     - 21.2 ns
    * - slow_passives_low_hot
-     - 10.310 MHz
-     - +0.126%
-     - -0.037%
-     - +0.003%
-     - 21.6 ns
+     - 10.261 MHz
+     - -0.079%, +0.059%
+     - +0.70%
+     - 22.0 ns
    * - fast_passives_high_cold
-     - 6.281 MHz
-     - +0.010%
-     - -0.018%
-     - -0.123%
-     - 39.0 ns
+     - 6.260 MHz
+     - -0.038%, +0.034%
+     - +0.16%
+     - 39.3 ns
    * - fast_passives_high_hot
-     - 5.994 MHz
-     - +0.007%
-     - -0.001%
-     - -0.273%
-     - 40.0 ns
+     - 5.967 MHz
+     - -0.079%, +0.061%
+     - +0.11%
+     - 40.4 ns
 
-The frequency column is the supply bench's value at 1.8 V, which at each
-crossing runs at that crossing's process, temperature and passives. Its
-spread, 6.0 to 10.8 MHz, follows the passives' corners, as planned. The osc
-bench runs at the crossing's own supply, and its equation figure is the
-running period against 2 R Ct ln(1/(1 - 0.4)) with R and Ct from the bench's
-copies. fast_hot_low gives the same supply figures as the fast_hot corner,
-because the supply bench sweeps its own supply.
+The frequency column is the supply bench's value at 1.8 V. The shift
+columns are the least and greatest of the shifts at 1.62 and 1.98 V against
+1.8 V. The running period lies within the 1% design target of the equation
+except at fast_hot_low (+1.21%), sf_cold_passives_low and
+sf_hot_passives_low (+1.36% and +1.40%), listed in ``signoff/pending`` as
+equation_target_crossings. The OTA's offset of -1 to -2.3 mV before R36 had
+lowered every crossing's period by about 0.5%; with the mirror at the gain
+devices' density it is +0.1 to +0.4 mV, and the period sits where the rest
+of the loop puts it (``doc/supply_budget.rst``, "Offset from the period
+equation").
 
-The resized OTA has a systematic input offset of -1.0 to -2.3 mV (ota bench
-at the crossings), which raises the held sample and moved every crossing's
-period about 0.5% below the equation: on 4e04098 slow_hot lay at -1.34%.
-The 1.36 um tran capacitor moves every crossing up by about 0.47%. With the
-former OTA and capacitor (81c9f3e) the same benches gave supply shifts from
--0.111% to +0.114% and equation figures from -0.808% to +0.805%. The spread
-between the crossings is the track switch's turn-off term
-(``doc/supply_budget.rst``).
-
-On e5f4ee4, before the core was redrawn and the reset switch narrowed, the
-same crossings gave supply shifts from -0.153% (slow_passives_low_cold) to
-+0.120%.
+Earlier runs at the first eight crossings gave supply shifts from -0.111%
+to +0.114% on 81c9f3e, and from -0.153% to +0.120% on e5f4ee4, before the
+core was redrawn and the reset switch narrowed.
 
 Model
 -----
 
-The model bench ran at the eight crossings on fab2f37 with the model bench
+The model bench has not been rerun at the crossings since the gate-level
+phase logic; ``make model_crossings`` covers only the first eight crossings.
+The last run of it ran at the eight crossings on fab2f37 with the model bench
 and its row added to ``benches/crossings/crossings.toml``, whose circuits,
 benches and model are those of 0421162 (``make model_crossings``, that is
 ``signoff sim benches/crossings/crossings.toml model -j 8``). Each crossing

@@ -359,3 +359,91 @@ a row says otherwise, and the runs that made them are named in the table.
        passives, supply and temperature that its deck read.
      - ``tests/test_datasheet.py`` on two small netlists, and ``make
        datasheet`` on the clean-clone CI run.
+   * - R29
+     - A trimmed a moves the settled threshold beyond the OTA's verified vint
+       range: at slow_cold, 1.62 V and a = 0.336 vint would sit near 0.27 V,
+       and no fixed threshold base fits both ends of the code range.
+     - serious
+     - Open. Comes with the frequency trim: the top two trim bits also
+       switch units of R2, so the base follows the code in coarse steps.
+     - Open: vint printed by the trim bench at the extreme codes and
+       corners, and the ota bench at the extreme vint.
+   * - R30
+     - A resistor mix set at tt does not compensate at the other corners:
+       the kit's res corners move res_high_po and res_xhigh_po differently,
+       so a 28% mix leaves -0.58% at ss, 85 C, passives high.
+     - serious
+     - Open. Comes with the temperature-compensated resistor: the mix is set
+       for the worst of three corners, with a 0.45% design target.
+     - Open: the temperature row at tt in CI, and ``make temperature`` at
+       ss with passives high and ff with passives low.
+   * - R31
+     - Trim switches that carry the divider current cannot meet their
+       on-resistance budget: a transmission gate at the tap swings from 8.8
+       to 0.54 kOhm over the supply.
+     - serious
+     - Open. Comes with the frequency trim: only nfets with their sources at
+       vss, bypassing binary segments at the bottom of the string.
+     - Open: the trim bench, step between neighbouring codes and supply
+       shift at the trimmed code.
+   * - R32
+     - The bias start-up pull-up stays on in power-down and draws 0.55 uA at
+       tt and about 1.0 uA at ff and 1.98 V.
+     - serious
+     - Open. Comes with power-down: en switches the pull-up off.
+     - Open: the power-down current row at every corner.
+   * - R33
+     - The new parts would break CI's time: about 82 more transistors and
+       20 more whole-oscillator runs put CI near 295 CPU minutes.
+     - serious
+     - The phase logic rewritten as eight gate subcircuits composed, 192
+       transistors in place of 280 (counted through the gate subcircuits), with every function kept (README,
+       "Phase logic"). The osc bench's held part cut from 3.8 to 2.6 us,
+       since the held period settles within one period. Side by side with
+       4b1a81c (``doc/simulation_cost.rst``) the osc bench takes 0.54 of
+       its CPU time at tt and 0.48 at fast_hot, the startup bench 0.60 at
+       tt, and the supply and ief benches 0.58 and 0.59 at tt.
+     - The side-by-side runs of ``doc/simulation_cost.rst``, and the CI time
+       that ``make test`` prints, restated in the README from the last
+       clean-clone CI run.
+   * - R34
+     - The timing and divider resistors are silent in .noise: the kit's
+       res_high_po and res_xhigh_po bars give no noise in ngspice.
+     - minor
+     - Open. Comes with the temperature-compensated resistor: 4kT/R from a
+       noisy copy beside each silent resistor, or a stated calculation.
+     - Open: the noise bench and a known-answer test of the model's ramp
+       noise.
+   * - R35
+     - The predicted trim code can miss by a code: ln(1/(1 - a)) alone is
+       about 0.19% off, half a step.
+     - minor
+     - Open. Comes with the frequency trim: the search checks the
+       predicted code and its nearer neighbour with transients.
+     - Open: the trim bench.
+   * - R36
+     - The supply row missed at fs, 85 C, resistors low and capacitors
+       high: +0.304% at 1.62 V on 4b1a81c, a point that no crossing
+       covered. The supply budget put most of it on sum against vref at the
+       end of each transfer.
+     - serious
+     - The OTA's first-stage mirror at the gain devices' density (w=24
+       l=3 in place of w=8 l=4). The integrator's bench at that point
+       showed sum 2.57 mV below vref once settled and only 0.34 to 0.37 mV
+       more 30 ns into the transfer, so the error was the OTA's residual
+       offset, not its settling; the OTA bench put it at -3.39, -2.60 and
+       -2.24 mV at 1.62, 1.8 and 1.98 V, and +0.12 to +0.11 mV with the new
+       mirror (``doc/failures.rst``). sf and fs at 0 and 85 C with both
+       passive sets, and the point itself, joined the crossings. The mirror
+       costs 1.4 dB of loop gain at fast_hot (64.8 dB against the plan's
+       66 dB target, listed in ``signoff/pending``).
+     - ``make supply_budget CORNER=fs_hot_res_low_cap_high`` on 7c0fa10: the
+       integrator's input error term fell from +0.207% to -0.023% at 1.62 V,
+       and the supply bench there gives -0.000% and +0.046%
+       (``doc/supply_budget.rst``). ``make crossings`` on d80a903: every one
+       of the seventeen crossings within the 0.20% design target, the widest
+       -0.141% at slow_passives_low_cold and +0.003% and +0.047% at the
+       point itself (``doc/crossings.rst``). The integrator bench at
+       fs_hot_res_low_cap_high and fs (``signoff sim
+       benches/blocks/blocks.toml integrator``) prints the error settled and
+       30 and 45 ns into the transfer.

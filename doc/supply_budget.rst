@@ -640,6 +640,14 @@ The whole target took 274 s and 5.9 CPU minutes with ``BUDGET_JOBS=2``.
 Mismatch
 --------
 
+``make mismatch JOBS=8`` (``signoff sim signoff/cedro.toml supply --corner
+tt --samples 30 -j 8 --out build/mismatch``) ran on 7368559, with the
+gate-level phase logic and the OTA mirror of design-review R36, on the
+extracted core. The 30 draws gave a supply shift from -0.150% (draw 25) to
++0.051%, inside the 0.20% design target, and frequencies from 7.940 to
+7.983 MHz. The corner itself gave -0.044% and +0.029% at 7.964 MHz. The run
+took 11.0 minutes and 81.6 CPU minutes on an otherwise idle machine.
+
 ``make mismatch JOBS=3`` (``signoff sim signoff/cedro.toml supply --corner
 tt --samples 30 -j 3 --out build/mismatch``) ran on 08cffe4, with the narrow
 reset switch, the cascoded bias, the resized OTA and the 1.36 um tran

@@ -169,11 +169,11 @@ independent spans at large N.
 make sim         # the layout, then the oscillator at tt and its waveform plot build/osc_tt.png
 make test        # unit tests, the model's testbenches, then signoff run on each configuration in signoff/, then signoff/pending
 make datasheet   # the tables and plots of doc/datasheet.md and the table above, from build/signoff/cedro, build/crossings and build/temperature
-make crossings   # block benches, the supply bench and the osc bench at the corner crossings, outside CI
+make crossings   # block benches, the supply bench and the osc bench at the seventeen corner crossings, and the logic bench there at 1.62 and 1.98 V, outside CI
 make model_crossings  # the model bench at the corner crossings, outside CI, about 8 CPU minutes a crossing
 make temperature # the osc bench at tt and 1.8 V at 0, 27 and 85 C, outside CI, about 4 CPU minutes a corner
 make mismatch    # the supply bench over 30 seeded mismatch draws at tt, outside CI
-make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI
+make supply_budget  # the supply shift split into its terms (doc/supply_budget.rst), outside CI; CORNER=NAME splits it at one corner or crossing
 make model_test  # the real-number model's testbenches in Icarus Verilog and Verilator
 make ramp_1ms    # the oscillator from a 1 ms supply ramp at tt against the 5 us start-up bound, outside CI, about 5 CPU hours
 ```
@@ -206,7 +206,7 @@ shared/ beside it, so signoff's lock check did not apply).
 | `tests/` | unit tests of `cedro_meas` and the model runs, with their inputs in `tests/cases/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `layout/` | the Magic script of the timing core and its picture script |
-| `doc/` | datasheet, model, design review, design failures, corner crossings, supply budget, plots |
+| `doc/` | datasheet, model, design review, design failures, corner crossings, supply budget, simulation cost, plots |
 
 ## Timing core layout
 
@@ -285,7 +285,9 @@ flow.
 - CPU time. The osc bench runs 7.8 us of the whole oscillator with KLU, the
   0.5 ns maximum step and trtol=1, because longer steps lost toggles
   (`doc/failures.rst`). ngspice evaluates every MOS device at each Newton
-  step, and the phase logic holds 192 of them (280 up to 4b1a81c).
+  step, and the phase logic holds 192 of them (280 up to 4b1a81c). Side by
+  side with 4b1a81c the osc bench takes 0.54 of its CPU time at tt and 0.48
+  at fast_hot (`doc/simulation_cost.rst`).
 - The 1 ms ramp of `make ramp_1ms` has not been run to its end. Its deck cut
   to 1 us and to 5 us (`benches/ramp_1ms/ramp_1ms.sp` with only the tran line
   changed, at tt, on a loaded machine) ran 11.6 simulated us per CPU minute

@@ -404,8 +404,9 @@ a row says otherwise, and the runs that made them are named in the table.
        its CPU time at tt and 0.48 at fast_hot, the startup bench 0.60 at
        tt, and the supply and ief benches 0.58 and 0.59 at tt.
      - The side-by-side runs of ``doc/simulation_cost.rst``, and the CI time
-       that ``make test`` prints, restated in the README from the last
-       clean-clone CI run.
+       that ``make test`` prints: the clean-clone CI run of af50499 took
+       19.5 minutes and 112.4 CPU minutes on 8 cores, its sign-off runs
+       111.2, against 29.9 minutes and 210 CPU minutes at 4b1a81c.
    * - R34
      - The timing and divider resistors are silent in .noise: the kit's
        res_high_po and res_xhigh_po bars give no noise in ngspice.

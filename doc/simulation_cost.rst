@@ -70,7 +70,46 @@ against 1.5204%), and loop_delay_ns, whose mean takes in the held part, by
 running, 5.59 MHz held), the run keeps about 0.4 us beyond its last measured
 edge.
 
+Figures against 4b1a81c
+-----------------------
+
+The README's results table, from the clean-clone CI runs of 0421162 (the
+figures of 4b1a81c) and af50499, moves in these rows; every row is met in
+both. Two changes make the moves: the gate-level logic, and the OTA's mirror
+of design-review R36. The osc bench at tt with the new logic and the old
+OTA, an uncommitted tree before 1b44e21 was merged, gave 7.9964 MHz and
++0.093% against the equation, against 7.994 MHz and +0.128% at 4b1a81c.
+
+* Frequency at tt 7.994 to 7.964 MHz, and the running period against the
+  equation +0.13% to +0.49% (-0.67% to -0.25% at slow_cold, +0.91% to
+  +1.33% at fast_hot). The OTA's residual offset went from -1 to -2.3 mV to
+  +0.1 to +0.4 mV, which raises the held sample and lengthens each ramp.
+* Supply shift at tt +0.018% and -0.007% to -0.044% and +0.029%, and the
+  eight draws' widest from +0.053% to -0.113%. The old offset moved with the
+  supply and set the sign of the shift (``circuits/cedro_ota.sp``); it no
+  longer does, and the other terms of ``doc/supply_budget.rst`` remain.
+* OTA loop gain 66.15 to 64.78 dB and phase margin 68.2 to 65.4 degrees at
+  fast_hot: the mirror (``signoff/pending``, ota_targets).
+* Error feedback residual 0.42% to 0.21% at tt and 0.08% to 0.58% at
+  fast_hot, all far inside 10%: the loop's step response with the new
+  OTA's gain and settling.
+* clk rise and fall 3 to 6 ps slower, and the duty cycle 49.99% to 49.95% at
+  tt: the new clock buffer pair and the state flip-flop's other load.
+* Recovery from vint at 0 0.86 to 0.52 us and from vdd 1.01 to 1.17 us: the
+  recover bench now starts every case from an operating point
+  (``doc/failures.rst``).
+* Release step -0.52% to -0.42% at tt, and the model's period against the
+  transistors within 0.29% at every corner, as before within 0.5%.
+
 CI
 --
 
-CI_FIGURES
+The clean-clone CI run of af50499 (``.ci/run`` with an empty HOME, beside
+shared/) took 19.5 minutes on 8 cores and 112.4 CPU minutes, of which the
+two sign-off runs took 111.2 CPU minutes, as ``make test`` printed: cedro
+18.8 minutes and 107.5 CPU minutes, cedro_core 4.4 minutes and 3.7 CPU
+minutes. At 4b1a81c it took 29.9 minutes and 210 CPU minutes. Whole runs of
+``signoff run signoff/cedro.toml -j 8`` on the same circuit took 75.4 CPU
+minutes (46c7b10, machine otherwise idle) and 107.5 (af50499, beside
+cedro_core and after the Python and model steps), which is the spread that
+the budget of 150 CPU minutes has to hold.

@@ -139,9 +139,9 @@ tt only, as their limits do. The runs outside CI are recorded in
 `doc/crossings.rst` (the corner crossings), `doc/supply_budget.rst` (the
 supply shift split into its terms, and `make mismatch`) and `doc/datasheet.md`
 (frequency over temperature). The waveform plot `doc/osc_tt.png` was drawn by
-`make sim` on d3abbf5 (extracted timing core, every other block from its
+`make sim` on da7719e (extracted timing core, every other block from its
 schematic). It shows capa, capb, vth, vint and clk from the 1 us supply ramp
-through the running loop to the hold at 5.2 us.
+through the running loop to the hold at 5.2 us and the end at 7.8 us.
 
 ![oscillator at tt](doc/osc_tt.png)
 

@@ -1187,3 +1187,15 @@ Fix: all three starts solve that operating point first. On the same circuit
 (``signoff sim signoff/cedro.toml recover --corner tt``) vint from 0 settles
 in 0.52 us, from vdd in 1.17 us and the dead start in 0.85 us, against 0.86,
 1.02 and 0.85 us from uic with the logic before.
+
+make sim stopped at its plot on a fresh machine
+-----------------------------------------------
+
+On a clean clone of 4b1a81c with an empty HOME, ``make sim`` ran the
+oscillator and then stopped with "No module named 'matplotlib'", because
+only ``.ci/run`` installed the Python packages.
+
+Fix: ``make packages`` installs numpy, pytest and matplotlib with pip where
+one is missing, and ``make sim``, ``make test`` and ``make datasheet`` run it
+first. Into a new virtual environment with an empty HOME (``make packages
+PYTHON=<venv>/bin/python``) it installed all three on e2bb4ea.

@@ -48,7 +48,8 @@ A first set on d80a903, before the osc bench was shortened, with eight runs
 together, gave 0.62 for osc at tt (215.8 s against 134.0 s), 0.61 at
 fast_hot (262.3 s against 158.9 s), 0.58 for the supply bench at tt (211.5 s
 against 122.1 s) and 0.59 for the ief bench at tt (288.9 s against 170.7 s).
-The supply and ief benches are the same at 7368559. The same deck's CPU time
+The supply and ief benches are the same at 7368559. The recover, release
+and model benches were not run side by side. The same deck's CPU time
 moves by a quarter with what else the machine runs (osc at tt on 4b1a81c took
 216 s in one set and 280 s in the other, and 287 s alone at the start of
 this work), so only runs of one set are compared.

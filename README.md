@@ -71,7 +71,7 @@ transistors in all.
   ramp start of the other side (rstb or rsta falling) leave one q or qn edge
   through the same gate input and the same output stage, so their skew is
   matched in all four paths. A reset rises one delay (qd) after its side's
-  track switch has opened, 0.94 ns at tt in the logic block bench
+  track switch has opened, 1.05 ns at tt in the logic block bench on d80a903
   (`signoff sim benches/blocks/blocks.toml logic --corner tt`).
 - Transfers: xa opens once tra is off, q is low and chop has moved, and
   ends at the next toggle or when side a is marked idle. tra closes again

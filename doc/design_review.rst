@@ -406,7 +406,8 @@ a row says otherwise, and the runs that made them are named in the table.
      - The side-by-side runs of ``doc/simulation_cost.rst``, and the CI time
        that ``make test`` prints: the clean-clone CI run of af50499 took
        19.5 minutes and 112.4 CPU minutes on 8 cores, its sign-off runs
-       111.2, against 29.9 minutes and 210 CPU minutes at 4b1a81c.
+       111.2, and that of 7973ecf 11.9 minutes and 83.3 CPU minutes,
+       against 29.9 minutes and 210 CPU minutes at 4b1a81c.
    * - R34
      - The timing and divider resistors are silent in .noise: the kit's
        res_high_po and res_xhigh_po bars give no noise in ngspice.

@@ -113,4 +113,7 @@ minutes. At 4b1a81c it took 29.9 minutes and 210 CPU minutes. Whole runs of
 ``signoff run signoff/cedro.toml -j 8`` on the same circuit took 75.4 CPU
 minutes (46c7b10, machine otherwise idle) and 107.5 (af50499, beside
 cedro_core and after the Python and model steps), which is the spread that
-the budget of 150 CPU minutes has to hold.
+the budget of 150 CPU minutes has to hold. A second clean-clone CI run, of
+7973ecf, whose circuits and benches are those of af50499, took 11.9 minutes
+and 83.3 CPU minutes, its sign-off runs 82.1 (cedro 11.2 minutes and 79.4
+CPU minutes, cedro_core 3.1 and 2.7).

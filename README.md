@@ -189,12 +189,13 @@ that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints. It ends with the wall and CPU
 time of each sign-off run, with its simulations, and their total. The
-clean-clone CI run of af50499 (`.ci/run` with an empty HOME, the clone
-beside shared/, so signoff's lock check applied) took 19.5 minutes on 8
-cores and 112.4 CPU minutes in all, of which its two sign-off runs took
-111.2 (cedro 18.8 minutes and 107.5 CPU minutes, cedro_core 4.4 and 3.7,
-side by side). At 4b1a81c the same run took 29.9 minutes and 210 CPU
-minutes. The same `signoff run signoff/cedro.toml -j 8` has taken from 75 to
+last clean-clone CI run, of 7973ecf (`.ci/run` with an empty HOME, the clone
+beside shared/, so signoff's lock check applied), took 11.9 minutes on 8
+cores and 83.3 CPU minutes in all, of which its two sign-off runs took 82.1
+(cedro 11.2 minutes and 79.4 CPU minutes, cedro_core 3.1 and 2.7, side by
+side). That of af50499, whose figures the tables above give and whose
+circuits and benches are the same, took 19.5 minutes and 112.4 CPU minutes.
+At 4b1a81c the same run took 29.9 minutes and 210 CPU minutes. The same `signoff run signoff/cedro.toml -j 8` has taken from 75 to
 108 CPU minutes with what else the machine ran (`doc/simulation_cost.rst`).
 
 ## Layout of the project

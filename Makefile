@@ -5,8 +5,6 @@ SIM := build/osc_tt
 
 .PHONY: packages sim test pytest model_test signoff blocks crossings model_crossings mismatch clean layout layout_png supply_budget datasheet ramp_1ms temperature
 
-# The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
-# waveform, so the plot is drawn before the exit status is passed on.
 # The Python packages that the measurement code, its tests and the plots import, from PyPI,
 # installed only where one is missing. Where pip refuses to touch the system's Python, the
 # second line asks it to anyway.
@@ -16,6 +14,8 @@ packages:
 	  || $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) \
 	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages $(PACKAGES)
 
+# The oscillator bench at tt and its waveform plot. A run that misses a row still gives its
+# waveform, so the plot is drawn before the exit status is passed on.
 sim: packages layout
 	signoff sim signoff/cedro.toml osc --corner tt --out $(SIM); status=$$?; \
 	$(PYTHON) -m cedro_meas.plot $(SIM)/spec/osc/tt/osc.data $(SIM).png && exit $$status

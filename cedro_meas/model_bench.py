@@ -248,8 +248,7 @@ def first_ramp(time, reset, capacitor, supply, before):
     reset's fall to the reset's next rise."""
     half = 0.5 * supply
     start = preceding(crossings(time, reset, half, "fall"), before)
-    rises = crossings(time, reset, half, "rise")
-    end = rises[rises > start][0] if np.any(rises > start) else time[-1]
+    end = following(crossings(time, reset, half, "rise"), start)
     part = (time > start) & (time < end)
     tau, origin = ramp_fit(time[part], capacitor[part], supply, 0.1 * supply, 0.3 * supply)
     return {"tau": tau, "v0": supply * (1 - math.exp(-(start - origin) / tau))}

@@ -13,15 +13,6 @@ xpa s a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpb y b s vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cedro_nor2
 
-.subckt cedro_nor3 a b c y vdd vss wn=0.42 wp=2.5
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xpc s1 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb s2 b s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xpa y a s2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends cedro_nor3
-
 .subckt cedro_nor4 a b c d y vdd vss wn=0.42 wp=3.36
 xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -70,8 +61,8 @@ xpb2 y b2 t vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 * pull-ups or only pull-downs conduct. Each storage node keeps its level through a long-channel
 * inverter that the clocked inverter must override. With l=1 keepers and 0.84 um pull-ups, the
 * keeper's nfet held the master at 0.5 V at sf, 0 C and 1.62 V, and the flip-flop stopped. With
-* l=3 keepers and 1.68 um pull-ups the clocked stage keeps 50 uA or more in hand at ss, sf and
-* fs from -40 to 0 C and at ff and 85 C, in both directions.
+* l=3 keepers and 1.68 um pull-ups the clocked stage keeps 49 uA or more in hand at sf and fs
+* at -40 and 0 C, at ss and -40 C and at ff and 85 C, in both directions.
 .subckt cedro_dff d clk clk_n master master_n q q_n vdd vss wn=0.42 wp=1.68
 xmaster_p1 mp d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmaster_p2 master_n clk mp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

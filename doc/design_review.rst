@@ -396,7 +396,7 @@ a row says otherwise, and the runs that made them are named in the table.
      - The new parts would break CI's time: about 82 more transistors and
        20 more whole-oscillator runs put CI near 295 CPU minutes.
      - serious
-     - The phase logic rewritten as eight gate subcircuits composed, 192
+     - The phase logic rewritten as seven gate subcircuits composed, 192
        transistors in place of 280 (counted through the gate subcircuits), with every function kept (README,
        "Phase logic"). The osc bench's held part cut from 3.8 to 2.6 us,
        since the held period settles within one period. Side by side with

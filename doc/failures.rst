@@ -1143,12 +1143,12 @@ state. The logic bench at sf_cold_passives_low and 1.62 V (``signoff sim
 benches/crossings/crossings.toml logic --corner sf_cold_passives_low --at
 vdd=1.62``) stopped after three toggles. Each storage node's keeper, an l=1
 inverter, held the master at 0.5 V against its two series 0.84 um pull-ups:
-a DC sweep of the master alone shows the stall at sf and at ss from -40 to
-0 C. The slow master was the same fight, not the pulse.
+a DC sweep of the master alone shows the stall at sf at -40 and 0 C and at
+ss and -40 C. The slow master was the same fight, not the pulse.
 
-Fix: keepers at l=3 and the master's pull-ups at 1.68 um, which leaves 50 uA
-or more of drive in hand in both directions at ss, sf and fs from -40 to
-0 C and at ff and 85 C (the same DC sweep). The master now flips 0.4 ns into
+Fix: keepers at l=3 and the master's pull-ups at 1.68 um, which leaves 49 uA
+or more of drive in hand in both directions at sf and fs at -40 and 0 C, at
+ss and -40 C and at ff and 85 C (the same DC sweep). The master now flips 0.4 ns into
 the fire pulse at slow_cold, and the logic bench meets every figure at sf
 and fs, 0 and 85 C, at 1.62 V. ``make crossings`` also runs the logic bench
 at 1.62 and 1.98 V at every crossing.
@@ -1168,7 +1168,8 @@ take away. Reading tra in place of q broke the early-window row instead,
 because a toggle then ended an open transfer only when chop moved, later
 than the bench's 4 ns.
 
-Fix: xa = NOR4(tra, q, chop, idle_a), and the same for xb. The transfer waits
+Fix: xa = NOR4(tra, q, chop, idle_a), and the same for xb; the NOR3 gate is
+gone with it. The transfer waits
 for its own track switch to be off, and a toggle still ends it at once. The
 logic bench meets every row at every crossing at 1.62, 1.8 and 1.98 V. The
 logic holds 192 transistors, counted through its gate subcircuits; the

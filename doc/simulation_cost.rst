@@ -4,7 +4,7 @@ Simulation cost
 Design-review R33 asks that each whole-oscillator transient take at most 60%
 of its CPU time at 4b1a81c, so that the temperature, trim and enable rows
 still fit in CI. The phase logic was the main lever: 280 transistors at
-4b1a81c, 192 now in eight gate subcircuits (``circuits/cedro_logic.sp``),
+4b1a81c, 192 now in seven gate subcircuits (``circuits/cedro_logic.sp``),
 of the 506 and 418 transistors that the osc bench's transient evaluates
 (oscillator, timing node copy and loads). The osc bench then lost 1.2 us of
 its held part (``doc/failures.rst`` has what the new logic met on the way).

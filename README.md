@@ -48,8 +48,8 @@ subcircuit on the sky130A PDK, with no behavioural or ideal element in
 
 ## Phase logic
 
-`circuits/cedro_logic.sp` is built from eight gate subcircuits (inverter,
-NOR2, NOR3, NOR4, OAI21, AOI21, AOI22 and a C2MOS flip-flop), 192
+`circuits/cedro_logic.sp` is built from seven gate subcircuits (inverter,
+NOR2, NOR4, OAI21, AOI21, AOI22 and a C2MOS flip-flop), 192
 transistors in all.
 
 ```

@@ -195,7 +195,10 @@ cores and 83.3 CPU minutes in all, of which its two sign-off runs took 82.1
 (cedro 11.2 minutes and 79.4 CPU minutes, cedro_core 3.1 and 2.7, side by
 side). That of af50499, whose figures the tables above give and whose
 circuits and benches are the same, took 19.5 minutes and 112.4 CPU minutes.
-At 4b1a81c the same run took 29.9 minutes and 210 CPU minutes. The same `signoff run signoff/cedro.toml -j 8` has taken from 75 to
+At 4b1a81c the same run took 29.9 minutes and 210 CPU minutes. A clean
+clone of 98cb14e in a temporary folder (without shared/ beside it, so the
+lock check did not apply) took 12.4 minutes and 86.3 CPU minutes, its
+sign-off runs 85.0, and `make sim` then ran to its plot with an empty HOME. The same `signoff run signoff/cedro.toml -j 8` has taken from 75 to
 108 CPU minutes with what else the machine ran (`doc/simulation_cost.rst`).
 
 ## Layout of the project
